@@ -5,6 +5,7 @@
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice
+.include ../cells/gate_settle.spice
 .include ../cells/sampling_mixer.spice
 .include ../cells/bb_gm.spice
 .include include/codes_nominal.spice
@@ -44,8 +45,10 @@ vbl_cm_probe bl_vbp_ref bl_cm_load dc 0 ac 0
 ibl_cm_probe 0 bl_vbp_ref dc 0 ac 0
 
 * slice bank and mixer load
-xbl_bank bl_rf_in bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_fs bl_fsb bl_en bl_en_b
-+ bl_out1 bl_out2 bl_out3 bl_out4 bl_x_sense bl_vdda 0 slice_bank
+xbl_bank bl_rf_in bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_gn1 bl_gn2 bl_gn3 bl_gn4 bl_gp1 bl_gp2 bl_gp3 bl_gp4
++ bl_en bl_en_b bl_out1 bl_out2 bl_out3 bl_out4 bl_x bl_x bl_x bl_x bl_x bl_x_sense bl_vdda 0 slice_bank
+xbl_settle bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_gn1 bl_gn2 bl_gn3 bl_gn4 bl_gp1 bl_gp2 bl_gp3 bl_gp4
++ bl_fs bl_fsb bl_en bl_en_b bl_vdda 0 gate_settle
 vbl_phi_ip bl_phi_ip 0 {vdd}
 vbl_phi_qp bl_phi_qp 0 0
 vbl_phi_in bl_phi_in 0 0

@@ -5,6 +5,7 @@
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice
+.include ../cells/gate_settle.spice
 .include ../cells/sampling_mixer.spice
 .include include/codes_nominal.spice
 
@@ -22,32 +23,16 @@ rfsb fsb_src fsb 100
 rsrc rf_in src 50
 vsrc src 0 0
 
-* bias
-xbias en en_b fs fsb x_sense vbn_ref vbp_ref vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
-
-* transconductor bias inputs, stand-in for the bb_gm input diode
-xgmi ib_gmi ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgmq ib_gmq ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ladders
-xladn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 code_n9 code_n10 code_n11 code_n12 code_n13 code_n14
-+ midn tn1 tn2 tn3 tn4 ib_ladn en vdda 0 offset_ladder
-xladp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 code_p8 code_p9 code_p10 code_p11 code_p12 code_p13 code_p14
-+ midp tp1 tp2 tp3 tp4 ib_ladp en vdda 0 offset_ladder
-xampn vbn_ref midn midn ib_ampn en vdda 0 ladder_amp
-xampp vbp_ref midp midp ib_ampp en vdda 0 ladder_amp
-
-* slice bank
-xbank rf_in tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 fs fsb en en_b out1 out2 out3 out4 x_sense vdda 0 slice_bank
-
 * mixer load with the LO stopped
 vphi_ip phi_ip 0 0
 vphi_qp phi_qp 0 0
 vphi_in phi_in 0 0
 vphi_qn phi_qn 0 0
-xmixer out1 out2 out3 out4 vcm_mix phi_ip phi_qp phi_in phi_qn fs bb_ip bb_in bb_qp bb_qn 0 sampling_mixer
 
-.save v(xbank.xcore.xs1.gn) v(xbank.xcore.xs1.gp) v(tn1) v(tp1) v(xbank.xcore.xs2.gn) v(xbank.xcore.xs2.gp) v(tn2) v(tp2) v(xbank.xcore.xs3.gn) v(xbank.xcore.xs3.gp) v(tn3) v(tp3) v(xbank.xcore.xs4.gn) v(xbank.xcore.xs4.gp) v(tn4) v(tp4)
+* bias, ladders, slice bank and mixer
+.include include/front.spice
+
+.save v(gn1) v(gp1) v(tn1) v(tp1) v(gn2) v(gp2) v(tn2) v(tp2) v(gn3) v(gp3) v(tn3) v(tp3) v(gn4) v(gp4) v(tn4) v(tp4)
 
 .control
 set num_threads=1
@@ -55,14 +40,14 @@ echo "fast_settle: en at 5 ns, fast_settle released at 125 ns, 300 ns run"
 tran 0.1n 300n
 
 * worst gate against its own tap at the same time
-let en1 = abs(v(xbank.xcore.xs1.gn)-v(tn1))
-let ep1 = abs(v(xbank.xcore.xs1.gp)-v(tp1))
-let en2 = abs(v(xbank.xcore.xs2.gn)-v(tn2))
-let ep2 = abs(v(xbank.xcore.xs2.gp)-v(tp2))
-let en3 = abs(v(xbank.xcore.xs3.gn)-v(tn3))
-let ep3 = abs(v(xbank.xcore.xs3.gp)-v(tp3))
-let en4 = abs(v(xbank.xcore.xs4.gn)-v(tn4))
-let ep4 = abs(v(xbank.xcore.xs4.gp)-v(tp4))
+let en1 = abs(v(gn1)-v(tn1))
+let ep1 = abs(v(gp1)-v(tp1))
+let en2 = abs(v(gn2)-v(tn2))
+let ep2 = abs(v(gp2)-v(tp2))
+let en3 = abs(v(gn3)-v(tn3))
+let ep3 = abs(v(gp3)-v(tp3))
+let en4 = abs(v(gn4)-v(tn4))
+let ep4 = abs(v(gp4)-v(tp4))
 let m1 = (en1+en2+abs(en1-en2))/2
 let m2 = (en3+en4+abs(en3-en4))/2
 let m3 = (ep1+ep2+abs(ep1-ep2))/2
@@ -81,14 +66,14 @@ echo "fs_err_mv = $&fs_err_mv"
 
 * worst gate against its own tap at the end of the run
 let last = length(time)-1
-let fn1 = abs(v(xbank.xcore.xs1.gn)-v(tn1)[last])
-let fn2 = abs(v(xbank.xcore.xs2.gn)-v(tn2)[last])
-let fn3 = abs(v(xbank.xcore.xs3.gn)-v(tn3)[last])
-let fn4 = abs(v(xbank.xcore.xs4.gn)-v(tn4)[last])
-let fp1 = abs(v(xbank.xcore.xs1.gp)-v(tp1)[last])
-let fp2 = abs(v(xbank.xcore.xs2.gp)-v(tp2)[last])
-let fp3 = abs(v(xbank.xcore.xs3.gp)-v(tp3)[last])
-let fp4 = abs(v(xbank.xcore.xs4.gp)-v(tp4)[last])
+let fn1 = abs(v(gn1)-v(tn1)[last])
+let fn2 = abs(v(gn2)-v(tn2)[last])
+let fn3 = abs(v(gn3)-v(tn3)[last])
+let fn4 = abs(v(gn4)-v(tn4)[last])
+let fp1 = abs(v(gp1)-v(tp1)[last])
+let fp2 = abs(v(gp2)-v(tp2)[last])
+let fp3 = abs(v(gp3)-v(tp3)[last])
+let fp4 = abs(v(gp4)-v(tp4)[last])
 let f1 = (fn1+fn2+abs(fn1-fn2))/2
 let f2 = (fn3+fn4+abs(fn3-fn4))/2
 let f3 = (fp1+fp2+abs(fp1-fp2))/2

@@ -5,6 +5,7 @@
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice
+.include ../cells/gate_settle.spice
 .include ../cells/sampling_mixer.spice
 .include include/codes_nominal.spice
 
@@ -39,10 +40,24 @@ xampp vbp_ref midp midp ib_ampp en vdda 0 ladder_amp
 * The four feedback resistors' input-node ends are joined and the probe sits between them and x,
 * so the loop through all four slices is measured at one point. The common-mode loop through
 * x_sense and bias_gen is opened at the same point.
-xbank rf_in tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 fs fsb en en_b out1 out2 out3 out4 rfj rfj rfj rfj xb
-+ x_sense vdda 0 slice_bank_core
+xbank rf_in tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b
++ out1 out2 out3 out4 rfj rfj rfj rfj xb x_sense vdda 0 slice_bank
+xsettle tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 fs fsb en en_b vdda 0 gate_settle
 vbk_probe rfj xb dc 0 ac 0
 ibk_probe 0 rfj dc 0 ac 0
+cw_x xb 0 10f
+cw_gn1 gn1 0 5f
+cw_gn2 gn2 0 5f
+cw_gn3 gn3 0 5f
+cw_gn4 gn4 0 5f
+cw_gp1 gp1 0 5f
+cw_gp2 gp2 0 5f
+cw_gp3 gp3 0 5f
+cw_gp4 gp4 0 5f
+cw_out1 out1 0 15f
+cw_out2 out2 0 15f
+cw_out3 out3 0 15f
+cw_out4 out4 0 15f
 
 * mixer load with the I+ phase held on
 vphi_ip phi_ip 0 {vdd}

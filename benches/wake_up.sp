@@ -24,8 +24,8 @@ cready ready 0 20f
 
 .control
 save v(en) v(ready)
-+ v(xdut.xrx.xbank.xcore.xs1.gn) v(xdut.xrx.xbank.xcore.xs2.gn) v(xdut.xrx.xbank.xcore.xs3.gn) v(xdut.xrx.xbank.xcore.xs4.gn)
-+ v(xdut.xrx.xbank.xcore.xs1.gp) v(xdut.xrx.xbank.xcore.xs2.gp) v(xdut.xrx.xbank.xcore.xs3.gp) v(xdut.xrx.xbank.xcore.xs4.gp)
++ v(xdut.xrx.gn1) v(xdut.xrx.gn2) v(xdut.xrx.gn3) v(xdut.xrx.gn4)
++ v(xdut.xrx.gp1) v(xdut.xrx.gp2) v(xdut.xrx.gp3) v(xdut.xrx.gp4)
 + v(xdut.xrx.vbn1) v(xdut.xrx.vbn2) v(xdut.xrx.vbn3) v(xdut.xrx.vbn4)
 + v(xdut.xrx.vbp1) v(xdut.xrx.vbp2) v(xdut.xrx.vbp3) v(xdut.xrx.vbp4)
 + v(xdut.xrx.bb_ip) v(xdut.xrx.bb_in) v(xdut.xrx.bb_qp) v(xdut.xrx.bb_qn)
@@ -34,14 +34,14 @@ save v(en) v(ready)
 run
 
 * Name the nodes as the wake-up script reads them
-let gate_n1 = v(xdut.xrx.xbank.xcore.xs1.gn)
-let gate_n2 = v(xdut.xrx.xbank.xcore.xs2.gn)
-let gate_n3 = v(xdut.xrx.xbank.xcore.xs3.gn)
-let gate_n4 = v(xdut.xrx.xbank.xcore.xs4.gn)
-let gate_p1 = v(xdut.xrx.xbank.xcore.xs1.gp)
-let gate_p2 = v(xdut.xrx.xbank.xcore.xs2.gp)
-let gate_p3 = v(xdut.xrx.xbank.xcore.xs3.gp)
-let gate_p4 = v(xdut.xrx.xbank.xcore.xs4.gp)
+let gate_n1 = v(xdut.xrx.gn1)
+let gate_n2 = v(xdut.xrx.gn2)
+let gate_n3 = v(xdut.xrx.gn3)
+let gate_n4 = v(xdut.xrx.gn4)
+let gate_p1 = v(xdut.xrx.gp1)
+let gate_p2 = v(xdut.xrx.gp2)
+let gate_p3 = v(xdut.xrx.gp3)
+let gate_p4 = v(xdut.xrx.gp4)
 let tap_n1 = v(xdut.xrx.vbn1)
 let tap_n2 = v(xdut.xrx.vbn2)
 let tap_n3 = v(xdut.xrx.vbn3)

@@ -43,8 +43,8 @@ xo_gmi ib_gmi vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 xo_gmq ib_gmq vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 
 * slice nMOS replica
-xrep_i vbn_ref vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, 1/25 of the slice current, 0.7 mA a slice at tt
-xrep vbn_ref vbn_ref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1/25 of the slice nMOS
+xrep_i vbn_ref vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets about 0.9 mA a slice at tt
+xrep vbn_ref vbn_ref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1/33 of the slice nMOS
 xrep_off vbn_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ defined level while en is low
 cw_vbn_ref vbn_ref vss 5f
 
@@ -71,7 +71,7 @@ xhalf_2 vhalf vss vss sky130_fd_pr__res_high_po w=1 l=32 $ 12 kohm, matched to t
 * vbp_ref sits at a scaled replica of the slice pMOS less a trim drop across xrp_s. The trim pair
 * starts balanced at wake-up, so vbp_ref starts within 10 to 40 mV of its final value.
 xrp_i vbp_rep vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA
-xrp vbp_rep vbp_rep vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1/25 of the slice pMOS
+xrp vbp_rep vbp_rep vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1/33 of the slice pMOS
 xrp_s vbp_rep vbp_ref vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.75 kohm, 75 mV trim range at 20 uA
 cw_vbp_ref vbp_ref vss 5f
 
@@ -92,7 +92,7 @@ xfs_in en_fs en_fs_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * slice replica for the fast common-mode loop
 * The replica's gates sit at vbn_ref and vbp_ref, the means of the taps at equal codes, so its
 * output stands in for x while fast_settle is high and the loop does not pass through the P
-* ladder amplifier. It is 1/6 of a slice with the slice's own finger width, because narrow
+* ladder amplifier. It is 1/8 of a slice with the slice's own finger width, because narrow
 * devices sit in another threshold bin.
 xsr_n sr vbn_ref sr_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one slice finger
 xsr_p sr replica_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=2.668 as=2.668 pd=19.56 ps=19.56 $ two slice fingers, 8 % narrow so the replica matches the mean slice output at tt

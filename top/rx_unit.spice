@@ -15,9 +15,11 @@ xladder_p code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 code_p
 + mid_p vbp1 vbp2 vbp3 vbp4 ib_ladp en vdda vss offset_ladder
 xamp_p vbp_ref mid_p mid_p ib_ampp en vdda vss ladder_amp
 
-* Slices
-xbank rf_in vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 fast_settle fast_settle_b en en_b
-+ out1 out2 out3 out4 x_sense vdda vss slice_bank
+* Slices and their gate fast settle
+xbank rf_in vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b
++ out1 out2 out3 out4 x x x x x x_sense vdda vss slice_bank
+xsettle vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4
++ fast_settle fast_settle_b en en_b vdda vss gate_settle
 
 * Sampling mixer and recombiner
 xmixer out1 out2 out3 out4 vcm_mix phi_ip phi_qp phi_in phi_qn fast_settle bb_ip bb_in bb_qp bb_qn vss sampling_mixer
@@ -30,6 +32,15 @@ xgm_q bb_qp bb_qn out_qp out_qn ib_gmq en vdda vss bb_gm
 xlo clk_2lo en lo_en phi_ip phi_qp phi_in phi_qn clk_seq vddd vss lo_gen
 
 * Estimated wire loads between blocks
+cw_x x vss 10f
+cw_gn1 gn1 vss 5f
+cw_gn2 gn2 vss 5f
+cw_gn3 gn3 vss 5f
+cw_gn4 gn4 vss 5f
+cw_gp1 gp1 vss 5f
+cw_gp2 gp2 vss 5f
+cw_gp3 gp3 vss 5f
+cw_gp4 gp4 vss 5f
 cw_out1 out1 vss 15f
 cw_out2 out2 vss 15f
 cw_out3 out3 vss 15f
