@@ -17,12 +17,11 @@ vbbl_fs bl_fs_src 0 {vdd}
 rbbl_fs bl_fs_src bl_fs 100
 vbbl_fsb bl_fsb_src 0 0
 rbbl_fsb bl_fsb_src bl_fsb 100
+vbbl_fine bl_fine 0 {vdd}
+vbbl_fine_gates bl_fine_gates 0 0
 rbbl_src bl_rf_in 0 50
-xbbl_bias bl_en bl_en_b bl_fs bl_fsb bl_x_sense bl_vbn_ref bl_vbp_ref bl_rep_gate bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_vdda 0 bias_gen_core
+xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_vhalf bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_vdda 0 bias_gen
 
-* fast slice common-mode loop, broken at the replica slice gate inside bias_gen
-vbl_rep_probe bl_vbp_ref bl_rep_gate dc 0 ac 0
-ibl_rep_probe 0 bl_vbp_ref dc 0 ac 0
 xbbl_gmi bl_ib_gmi bl_ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_gmq bl_ib_gmq bl_ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_ladn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 code_n9 code_n10 code_n11 code_n12 code_n13 code_n14
@@ -48,7 +47,7 @@ ibl_cm_probe 0 bl_vbp_ref dc 0 ac 0
 xbl_bank bl_rf_in bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_gn1 bl_gn2 bl_gn3 bl_gn4 bl_gp1 bl_gp2 bl_gp3 bl_gp4
 + bl_en bl_en_b bl_out1 bl_out2 bl_out3 bl_out4 bl_x bl_x bl_x bl_x bl_x bl_x_sense bl_vdda 0 slice_bank
 xbl_settle bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_gn1 bl_gn2 bl_gn3 bl_gn4 bl_gp1 bl_gp2 bl_gp3 bl_gp4
-+ bl_fs bl_fsb bl_en bl_en_b bl_vdda 0 gate_settle
++ bl_x bl_vhalf bl_fs bl_fine_gates bl_en bl_vdda 0 gate_settle
 vbl_phi_ip bl_phi_ip 0 {vdd}
 vbl_phi_qp bl_phi_qp 0 0
 vbl_phi_in bl_phi_in 0 0
@@ -183,18 +182,16 @@ alter @ibl_ln_probe[acmag] = 0
 alter @vbl_lp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0
 alter @ibl_cm_probe[acmag] = 0
-alter @vbl_cm_probe[acmag] = 0
-alter @ibl_rep_probe[acmag] = 0
-alter @vbl_rep_probe[acmag] = 1
+alter @vbl_cm_probe[acmag] = 1
 ac dec 20 1 1e11
 set bl_first = $curplot
 let bl_va = v(bl_vbp_ref)
-let bl_ia = i(vbl_rep_probe)
-alter @vbl_rep_probe[acmag] = 0
-alter @ibl_rep_probe[acmag] = 1
+let bl_ia = i(vbl_cm_probe)
+alter @vbl_cm_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 1
 ac dec 20 1 1e11
 let bl_vb = v(bl_vbp_ref)
-let bl_ib = i(vbl_rep_probe)
+let bl_ib = i(vbl_cm_probe)
 let bl_loop = -1/(1-1/(2*({$bl_first}.bl_ia*bl_vb-{$bl_first}.bl_va*bl_ib)+{$bl_first}.bl_va+bl_ib))
 let bl_mag = mag(bl_loop)
 let bl_phase = 180/pi*cph(bl_loop)
@@ -220,7 +217,7 @@ if bl_fu > 0
 else
   echo "Error: bias_loops slice common mode, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
 end
-alter @ibl_rep_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 0
 
 * fast_settle low
 alter vbbl_fs dc = 0

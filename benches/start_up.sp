@@ -11,10 +11,10 @@ ren en_src en 100
 * fast_settle stays high through start-up, as the sequencer holds it after en
 vfs fs_src 0 pwl(0 0 2u {vdd})
 rfs fs_src fs 100
-vfsb fsb 0 0
+vfine fine 0 0
 
 * bias generator and its block loads
-xbias en en_b fs fsb x_sense vbn_ref vbp_ref vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
+xbias en en_b fs fine x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
 .subckt bias_load_diode in vss
 xd in in vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bias_load_diode
@@ -33,13 +33,13 @@ cvbp vbp_ref 0 0.2p
 rxs_top vdda x_sense 40k
 rxs_bottom x_sense 0 40k
 
-.save v(vcm_mix) @m.xbias.xcore.xc1.msky130_fd_pr__nfet_01v8[id]
+.save v(vcm_mix) @m.xbias.xc1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
 echo "start_up: 2 us supply ramp, en at 2.2 us"
 tran 1n 2.6u
-let iref = @m.xbias.xcore.xc1.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xbias.xc1.msky130_fd_pr__nfet_01v8[id]
 meas tran i_off find iref at=2.19u > /dev/null
 meas tran i_final find iref at=2.59u > /dev/null
 let i_half = i_final/2

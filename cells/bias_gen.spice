@@ -1,12 +1,5 @@
 * Bias generator
-.subckt bias_gen en en_b fast_settle fast_settle_b x_sense vbn_ref vbp_ref vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
-xcore en en_b fast_settle fast_settle_b x_sense vbn_ref vbp_ref vbp_ref vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss bias_gen_core
-.ends bias_gen
-
-* Core with the fast common-mode loop opened
-* The replica pMOS gate is a port of its own so that the stability bench can break the loop
-* there. bias_gen ties it to vbp_ref.
-.subckt bias_gen_core en en_b fast_settle fast_settle_b x_sense vbn_ref vbp_ref replica_gate vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
+.subckt bias_gen en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
 
 * enable inverter
 xinv_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the slice clamps and enables
@@ -86,32 +79,57 @@ xfs_p1 en_fs_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xfs_p2 en_fs_b fast_settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xfs_n1 en_fs_b en fs_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xfs_n2 fs_mid fast_settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
-xfs_ip en_fs en_fs_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the replica switch
-xfs_in en_fs en_fs_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the replica switch
+xfs_ip en_fs en_fs_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the fast pairs' enables
+xfs_in en_fs en_fs_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the fast pairs' enables
 
-* slice replica for the fast common-mode loop
+* fast common-mode loop phases
+* The replica sets vbp_ref in the coarse part of fast settle, then the loop is handed to the bank
+* itself, so that vbp_ref ends fast settle on the bank's own value and does not step at release.
+xrb_p1 rep_b en_fs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xrb_p2 rep_b fine_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xrb_n1 rep_b en_fs rb_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xrb_n2 rb_mid fine_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xrb_ip en_rep rep_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xrb_in en_rep rep_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic gate
+xcb_ip fine_b fine_settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xcb_in fine_b fine_settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic gate
+xbk_p1 bank_b en_fs vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbk_p2 bank_b fine_settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbk_n1 bank_b en_fs bk_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbk_n2 bk_mid fine_settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbk_ip en_bank bank_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbk_in en_bank bank_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic gate
+
+* slice replica for the first phase
 * The replica's gates sit at vbn_ref and vbp_ref, the means of the taps at equal codes, so its
-* output stands in for x while fast_settle is high and the loop does not pass through the P
-* ladder amplifier. It is 1/8 of a slice with the slice's own finger width, because narrow
-* devices sit in another threshold bin.
+* output stands in for the bank without passing through the P ladder amplifier. It is 1/8 of a
+* slice with the slice's own finger width, because narrow devices sit in another threshold bin.
 xsr_n sr vbn_ref sr_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one slice finger
-xsr_p sr replica_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=2.668 as=2.668 pd=19.56 ps=19.56 $ two slice fingers, 8 % narrow so the replica matches the mean slice output at tt
-xsr_sw sr_s en_fs vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ rail switch, a few mV at 0.12 mA
+xsr_p sr vbp_ref vdda vdda sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=2.668 as=2.668 pd=19.56 ps=19.56 $ two slice fingers, 8 % narrow so the replica matches the mean slice output at tt
+xsr_sw sr_s en_rep vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ rail switch, a few mV at 0.15 mA
 cw_sr sr vss 5f
 
 * slice common-mode amplifier
-* While fast_settle is high, a 6 uA pair compares the replica with vhalf and crosses over
-* at 10 to 21 MHz. The 30 nA pair on x_sense runs throughout and alone crosses over below 0.1 MHz
-* once fast_settle is low, under the pole that the gate couplings put on x. Both pairs share
-* the integrator, so vbp_ref does not step at the change.
+* In the coarse part of fast settle a 6 uA pair compares the replica with vhalf. In the fine part
+* a pair of the same size compares x with vhalf. gate_settle then holds x with about 200 ohm, so
+* any imbalance of the slice currents shows on x at once. The 30 nA pair on x_sense runs throughout and alone crosses over below
+* 0.1 MHz once fast_settle is low, under the pole that the gate couplings put on x. All three
+* share the integrator.
 xcmt cmt vn cmt_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stacked with xcmt2 for about 30 nA, slow loop gain with fast_settle low
 xcmt2 cmt_m vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower half of the slow tail
 xcm1 cma vhalf cmt vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, vdda/2 input at ss_cold
 xcm2 cm_out x_sense cmt vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, vdda/2 input at ss_cold
-xcmf cmf vn cmf_s vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 6 uA fast tail, crossover 10 to 21 MHz
-xcmf_sw cmf_s en_fs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
-xcmf1 cma vhalf cmf vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
-xcmf2 cm_out sr cmf vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
+xcmf_a cmf_a vn cmf_sa vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA, half the replica tail
+xcmf_b cmf_b vn cmf_sb vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA, half the replica tail
+xcmf_swa cmf_sa en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
+xcmf_swb cmf_sb en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
+xcmf_r cmf_a cmf_b vss sky130_fd_pr__res_high_po w=0.35 l=15.4 $ 14 kohm, keeps the gain of a 6 uA pair and slews the integrator four times faster
+xcmf1 cma vhalf cmf_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
+xcmf2 cm_out sr cmf_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
+xcmb cmb vn cmb_s vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 6 uA bank tail
+xcmb_sw cmb_s en_bank vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
+xcmb1 cma vhalf cmb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
+xcmb2 cm_out x_sense cmb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
 xcm3 cma cma vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, small so the mirror comes up within a few ns
 xcm4 cm_out cma vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, small so the mirror comes up within a few ns
 xcmz cm_out cm_z vss sky130_fd_pr__res_high_po w=1 l=22 $ 8 kohm, zero near 5 MHz for the fast loop
@@ -120,4 +138,4 @@ xcmp cm_out vhalf sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, sets the fast loo
 xcma_off cma en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
 xcmo_off cm_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the integrator with vhalf while en is low
 cw_cm_out cm_out vss 5f
-.ends bias_gen_core
+.ends bias_gen
