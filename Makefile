@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQUENCER := $(BUILD)/synth/wake_sequencer.spice
 
-.PHONY: all setup sequencer rtl-test pytest signoff typical bench test clean
+.PHONY: all setup sequencer layout layout-plot rtl-test pytest signoff typical bench test clean
 
 all: setup sequencer
 
@@ -34,6 +34,24 @@ $(SEQUENCER): $(BUILD)/synth/wake_sequencer.json scripts/netlist_spice.py $(VENV
 
 sequencer: $(SEQUENCER)
 
+# Slice bank layout from the kit's device generators. Magic ends a batch script at its first
+# error without a failing status, so the GDS is removed first and must exist afterwards.
+LAYOUT := $(BUILD)/layout/slice_bank.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+$(LAYOUT): layout/slice_bank.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice_bank.tcl </dev/null
+	test -s $@
+
+layout: $(LAYOUT)
+
+# Picture of the layout for the documentation
+layout-plot: $(LAYOUT)
+	klayout -zz -rd gds=$(LAYOUT) -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+		-rd png=doc/slice_bank_layout.png -r layout/plot_layout.py
+
 # Sequencer reset test in Icarus
 rtl-test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests/test_sequencer.py
@@ -42,7 +60,7 @@ pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole
-signoff: setup sequencer
+signoff: setup sequencer layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # The unit at typical: conversion gain, power and I/Q phase
