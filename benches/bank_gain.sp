@@ -18,6 +18,7 @@ vfs fs_src 0 0
 rfs fs_src fs 100
 vfsb fsb_src 0 {vdd}
 rfsb fsb_src fsb 100
+vfine fine 0 0
 
 * 50 ohm source through the board match
 vsrc src_v 0 dc 0 ac 1

@@ -8,7 +8,7 @@
 * C_dc has its bottom plate on the pad side, where the pad already loads the node, so that its
 * plate capacitance stays off x.
 xcdc x rf_in sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF as four 25 um units, 35 ohm at 915 MHz against about 180 ohm at x
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, with the pad the shunt arm of the pi match
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, with the wiring, the gate couplings and the pad the shunt arm of the pi match
 
 * slices
 xs1 x vbn1 vbp1 gn1 gp1 out1 feedback1 en en_b vdda vss slice_bank_slice

@@ -73,7 +73,7 @@ set res_feedback [device sky130_fd_pr__res_high_po_1p41 l 13.2 guard 0]
 set res_bias [device sky130_fd_pr__res_high_po_0p69 l 24.8 guard 0]
 set res_sense [device sky130_fd_pr__res_high_po_0p35 l 38 guard 0]
 set cap_gate [device sky130_fd_pr__cap_mim_m3_1 w 11 l 43.85]
-set cap_shunt [device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
+set cap_shunt [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 set cap_block [device sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 2 ny 2]
 set cap_sense [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
 
@@ -316,10 +316,10 @@ foreach {y1 y2} [list [expr {$yc0 + 0.4}] [expr {$yd_cap - 2.0}] [expr {$yd_cap 
 set xx_cap 42.07
 set yx_cap [expr {$ya + 14.4}]
 place cx $cap_shunt $xx_cap $yx_cap h
-rect m4 [expr {$xx_cap - 6.0}] [expr {$yx_cap + 10.5}] [expr {$xx_cap + 10.0}] [expr {$yd_cap - 25.0}]
+rect m4 [expr {$xx_cap - 3.0}] [expr {$yx_cap + 4.5}] [expr {$xx_cap + 4.0}] [expr {$yd_cap - 25.0}]
 
 # tie C_x's bottom plate to the guard ring
-rect m3 [expr {$xx_cap + 11.0}] [expr {$ya + 9.0}] [expr {$xa + 0.6}] [expr {$ya + 13.0}]
+rect m3 [expr {$xx_cap + 5.0}] [expr {$ya + 9.0}] [expr {$xa + 0.6}] [expr {$ya + 13.0}]
 via2 [expr {$xa + 0.16}] [expr {$ya + 9.2}] [expr {$xa + 0.44}] [expr {$ya + 12.8}]
 via1 [expr {$xa + 0.17}] [expr {$ya + 9.2}] [expr {$xa + 0.43}] [expr {$ya + 12.8}]
 
@@ -328,11 +328,11 @@ via1 [expr {$xa + 0.17}] [expr {$ya + 9.2}] [expr {$xa + 0.43}] [expr {$ya + 12.
 set xs_cap 5.43
 set ys_cap [expr {$yx_cap - 11.2 + 3.7}]
 place cxs $cap_sense $xs_cap $ys_cap
-rect m3 [expr {$xs_cap + 4.0}] [expr {$ys_cap - 3.7}] [expr {$xx_cap - 11.5}] [expr {$ys_cap + 3.7}]
+rect m3 [expr {$xs_cap + 4.0}] [expr {$ys_cap - 3.7}] [expr {$xx_cap - 5.5}] [expr {$ys_cap + 3.7}]
 set xr_sense 28.0
 set yr_sense 1.2
 place rxs $res_sense $xr_sense $yr_sense 90
-foreach {x1 x2 y2_end} [list [expr {$xr_sense + 19.0}] [expr {$xr_sense + 21.0}] [expr {$yx_cap - 10.0}] \
+foreach {x1 x2 y2_end} [list [expr {$xr_sense + 19.0}] [expr {$xr_sense + 21.0}] [expr {$yx_cap - 4.0}] \
                              [expr {$xr_sense - 21.0}] [expr {$xr_sense - 19.0}] [expr {$ys_cap - 2.5}]] {
     rect m1 $x1 [expr {$yr_sense - 0.2}] $x2 [expr {$yr_sense + 0.2}]
     via1 [expr {$x1 + 0.1}] [expr {$yr_sense - 0.13}] [expr {$x2 - 0.1}] [expr {$yr_sense + 0.13}]
