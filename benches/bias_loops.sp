@@ -20,7 +20,7 @@ rbbl_fsb bl_fsb_src bl_fsb 100
 vbbl_fine bl_fine 0 {vdd}
 vbbl_fine_gates bl_fine_gates 0 0
 rbbl_src bl_rf_in 0 50
-xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_vhalf bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_vdda 0 bias_gen
+xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_rep_gate bl_vhalf bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_vdda 0 bias_gen_core
 
 xbbl_gmi bl_ib_gmi bl_ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_gmq bl_ib_gmq bl_ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,6 +38,10 @@ ibl_ln_probe 0 bl_ln_drive dc 0 ac 0
 xbl_ampp bl_cm_load bl_midp bl_lp_drive bl_ib_ampp bl_en bl_vdda 0 ladder_amp
 vbl_lp_probe bl_lp_drive bl_midp dc 0 ac 0
 ibl_lp_probe 0 bl_lp_drive dc 0 ac 0
+
+* coarse slice common-mode loop, broken at the replica slice gate inside bias_gen
+vbl_rep_probe bl_vbp_ref bl_rep_gate dc 0 ac 0
+ibl_rep_probe 0 bl_vbp_ref dc 0 ac 0
 
 * slice common-mode loop, broken between vbp_ref and the P ladder amplifier
 vbl_cm_probe bl_vbp_ref bl_cm_load dc 0 ac 0
@@ -176,7 +180,7 @@ if bl_fu > 0
 else
   echo "Error: bias_loops P ladder, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
 end
-echo "bias_loops: slice common mode loop, fast_settle high"
+echo "bias_loops: slice common mode loop through the bank, fine part of fast settle"
 alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
 alter @vbl_lp_probe[acmag] = 0
@@ -218,6 +222,54 @@ else
   echo "Error: bias_loops slice common mode, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
 end
 alter @ibl_cm_probe[acmag] = 0
+
+alter vbbl_fine dc = 0
+echo "bias_loops: slice common mode loop through the replica, coarse part of fast settle"
+alter @vbl_ln_probe[acmag] = 0
+alter @ibl_ln_probe[acmag] = 0
+alter @vbl_lp_probe[acmag] = 0
+alter @ibl_lp_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 0
+alter @vbl_cm_probe[acmag] = 0
+alter @ibl_rep_probe[acmag] = 0
+alter @vbl_rep_probe[acmag] = 1
+ac dec 20 1 1e11
+set bl_first = $curplot
+let bl_va = v(bl_vbp_ref)
+let bl_ia = i(vbl_rep_probe)
+alter @vbl_rep_probe[acmag] = 0
+alter @ibl_rep_probe[acmag] = 1
+ac dec 20 1 1e11
+let bl_vb = v(bl_vbp_ref)
+let bl_ib = i(vbl_rep_probe)
+let bl_loop = -1/(1-1/(2*({$bl_first}.bl_ia*bl_vb-{$bl_first}.bl_va*bl_ib)+{$bl_first}.bl_va+bl_ib))
+let bl_mag = mag(bl_loop)
+let bl_phase = 180/pi*cph(bl_loop)
+let bl_peak = vecmax(bl_mag)
+let bl_at_peak = bl_mag ge bl_peak
+let bl_fpeak = vecmax(bl_at_peak*real(frequency))
+let bl_phase_ref = mean(bl_at_peak*bl_phase)/mean(bl_at_peak)
+let bl_fu = -1
+if bl_peak > 1
+  meas ac bl_fu when bl_mag=1 fall=1 from=$&bl_fpeak > /dev/null
+end
+if bl_fu > 0
+  meas ac bl_phase_u find bl_phase at=$&bl_fu > /dev/null
+  let bl_wrap = bl_phase_ref - 360*floor((bl_phase_ref+180)/360)
+  if abs(bl_wrap) < 45
+    let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
+    let bl_fu_mhz = bl_fu/1e6
+    echo "bias_loops slice common mode, replica: crossover $&bl_fu_mhz MHz"
+    echo "phase_margin_deg = $&bl_pm"
+  else
+    echo "Error: bias_loops slice common mode, replica: positive feedback at the loop gain peak"
+  end
+else
+  echo "Error: bias_loops slice common mode, replica: loop gain peaks at $&bl_peak and never falls through one"
+end
+alter @ibl_cm_probe[acmag] = 0
+alter @ibl_rep_probe[acmag] = 0
+alter vbbl_fine dc = $bl_vd
 
 * fast_settle low
 alter vbbl_fs dc = 0

@@ -16,11 +16,11 @@ vlo lo_en_src 0 {vdd}
 rlo lo_en_src lo_en 1k
 vfs fast_settle_src 0 0
 rfs fast_settle_src fast_settle 1k
-vfsb fast_settle_b_src 0 {vdd}
-rfsb fast_settle_b_src fast_settle_b 1k
+vfine fine_settle_src 0 {vdd}
+rfine fine_settle_src fine_settle 1k
 cseq clk_seq 0 20f
 
-xdut rf_in clk_2lo en lo_en fast_settle fast_settle_b
+xdut rf_in clk_2lo en lo_en fast_settle fine_settle
 + code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 code_n9 code_n10 code_n11 code_n12 code_n13 code_n14
 + code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 code_p8 code_p9 code_p10 code_p11 code_p12 code_p13 code_p14
 + out_ip out_in out_qp out_qn clk_seq vdda vddd 0 rx_unit

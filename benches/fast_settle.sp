@@ -14,10 +14,10 @@
 vdda vdda 0 {vdd}
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 ren en_src en 100
-vfs fs_src 0 pwl(0 {vdd} 185n {vdd} 185.2n 0)
+vfs fs_src 0 pwl(0 {vdd} 195n {vdd} 195.2n 0)
 rfs fs_src fs 100
-vfine fine 0 pwl(0 0 105n 0 105.2n {vdd})
-vfsb fsb_src 0 pwl(0 0 185n 0 185.2n {vdd})
+vfine fine 0 pwl(0 0 90n 0 90.2n {vdd})
+vfsb fsb_src 0 pwl(0 0 195n 0 195.2n {vdd})
 rfsb fsb_src fsb 100
 
 * source

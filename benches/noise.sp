@@ -20,9 +20,9 @@ vfine fine 0 0
 vfsb fsb_src 0 {vdd}
 rfsb fsb_src fsb 100
 
-* source, its resistor held at 290 K
+* source
 vsrc src_v 0 dc 0 ac 1
-rsrc src_v src 50 temp=16.85
+rsrc src_v src 50
 xboard src rf_in board
 
 * mixer load with the I+ phase held on
@@ -45,11 +45,14 @@ let h2 = mag(v(mean))^2
 let gx = db(v(x)/0.5)
 let gmean = db(v(mean)/0.5)
 echo "noise: match gain to x $&gx dB, to the mean output $&gmean dB"
-echo "noise: .noise at 915 MHz"
-noise v(mean) vsrc lin 1 915meg 915meg
+echo "noise: .noise at 915 MHz, with each device's share written for the contributor script"
+noise v(mean) vsrc lin 1 915meg 915meg 1
 setplot noise1
+write noise.raw all
+* The noise factor is one plus the added noise over the source's own at 290 K. ngspice gives
+* the source resistor the circuit's temperature, so its own share is taken out by name.
 let src = 4*1.380649e-23*290*50*ac1.h2
-let nf_db = 10*log10(onoise_spectrum^2/src)
+let nf_db = 10*log10(1+(onoise_spectrum^2-onoise_rsrc^2)/src)
 echo "nf_db = $&nf_db"
 .endc
 .end

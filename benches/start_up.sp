@@ -33,13 +33,13 @@ cvbp vbp_ref 0 0.2p
 rxs_top vdda x_sense 40k
 rxs_bottom x_sense 0 40k
 
-.save v(vcm_mix) @m.xbias.xc1.msky130_fd_pr__nfet_01v8[id]
+.save v(vcm_mix) @m.xbias.xcore.xc1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
 echo "start_up: 2 us supply ramp, en at 2.2 us"
 tran 1n 2.6u
-let iref = @m.xbias.xc1.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xbias.xcore.xc1.msky130_fd_pr__nfet_01v8[id]
 meas tran i_off find iref at=2.19u > /dev/null
 meas tran i_final find iref at=2.59u > /dev/null
 let i_half = i_final/2

@@ -1,14 +1,20 @@
 * Bias generator
+* The replica pMOS gate is a port of the core so that the stability bench can break the coarse
+* loop there. bias_gen ties it to vbp_ref.
 .subckt bias_gen en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
+xcore en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss bias_gen_core
+.ends bias_gen
+
+.subckt bias_gen_core en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref replica_gate vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
 
 * enable inverter
 xinv_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the slice clamps and enables
 xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the slice clamps and enables
 
-* constant-gm core, 10 uA
+* constant-gm core, 20 uA
 xc1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nMOS
 xc2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
-xrs rs vss vss sky130_fd_pr__res_high_po w=1 l=20 $ 6.8 kohm sets 10 uA
+xrs rs vss vss sky130_fd_pr__res_high_po w=1 l=14 $ 4.8 kohm sets 20 uA, which settles the mirror gates within about 20 ns of en
 xc3 vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit pMOS mirror
 xc4 vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit pMOS mirror
 cw_vp vp vss 10f
@@ -28,15 +34,15 @@ xst_kick vp st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 cw_st st vss 5f
 
 * block bias currents, 10 uA sourced into each pin
-xo_ladn ib_ladn vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xo_ladp ib_ladp vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xo_ampn ib_ampn vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xo_ampp ib_ampp vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xo_gmi ib_gmi vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xo_gmq ib_gmq vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+xo_ladn ib_ladn vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xo_ladp ib_ladp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xo_ampn ib_ampn vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xo_ampp ib_ampp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xo_gmi ib_gmi vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xo_gmq ib_gmq vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
 
 * slice nMOS replica
-xrep_i vbn_ref vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets about 0.9 mA a slice at tt
+xrep_i vbn_ref vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets about 0.9 mA a slice at tt
 xrep vbn_ref vbn_ref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1/33 of the slice nMOS
 xrep_off vbn_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ defined level while en is low
 cw_vbn_ref vbn_ref vss 5f
@@ -44,11 +50,11 @@ cw_vbn_ref vbn_ref vss 5f
 * vcm_mix follower
 * The gate is set by a scaled replica of the follower standing on a resistor, so vcm_mix copies
 * that resistor's 0.25 V without an amplifier and drives 30 pF of precharge load open loop.
-xcm_i cm_g vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, one unit so the core's vp stays light
+xcm_i cm_g vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, one unit so the core's vp stays light
 xcm_rep cm_g cm_g cm_r vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1/50 of the follower
 xcm_r cm_r vss vss sky130_fd_pr__res_high_po w=1 l=71 $ 23.4 kohm, trimmed for 0.25 V at tt
 xcm_sf vdda cm_g vcm_mix vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=72.5 as=72.5 pd=529 ps=529 $ 50x the replica at 0.5 mA, settles the precharge load in a few ns
-xcm_sink_i vsink vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the sink's own diode
+xcm_sink_i vsink vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the sink's own diode
 xcm_sink_d vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nMOS, keeps the 50 sink gates off the core's vn
 xcm_sink_off vsink en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sink off
 xcm_sink vcm_mix vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 mA standing current, sinks the precharge overshoot
@@ -63,13 +69,13 @@ xhalf_2 vhalf vss vss sky130_fd_pr__res_high_po w=1 l=32 $ 12 kohm, matched to t
 * slice pMOS replica
 * vbp_ref sits at a scaled replica of the slice pMOS less a trim drop across xrp_s. The trim pair
 * starts balanced at wake-up, so vbp_ref starts within 10 to 40 mV of its final value.
-xrp_i vbp_rep vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA
+xrp_i vbp_rep vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
 xrp vbp_rep vbp_rep vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1/33 of the slice pMOS
 xrp_s vbp_rep vbp_ref vss sky130_fd_pr__res_high_po w=1 l=10 $ 3.75 kohm, 75 mV trim range at 20 uA
 cw_vbp_ref vbp_ref vss 5f
 
 * trim pair
-xtr_t tr_t vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, half of it sits in the trim at balance
+xtr_t tr_t vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, half of it sits in the trim at balance
 xtr_1 vbp_ref cm_out tr_t vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, works at a vdda/2 input at ss_cold
 xtr_2 tr_d vhalf tr_t vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, works at a vdda/2 input at ss_cold
 xtr_d tr_d tr_d vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ holds this drain near vbp_ref, so the pair balances near zero input
@@ -105,7 +111,7 @@ xbk_in en_bank bank_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * output stands in for the bank without passing through the P ladder amplifier. It is 1/8 of a
 * slice with the slice's own finger width, because narrow devices sit in another threshold bin.
 xsr_n sr vbn_ref sr_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one slice finger
-xsr_p sr vbp_ref vdda vdda sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=2.668 as=2.668 pd=19.56 ps=19.56 $ two slice fingers, 8 % narrow so the replica matches the mean slice output at tt
+xsr_p sr replica_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=2.668 as=2.668 pd=19.56 ps=19.56 $ two slice fingers, 8 % narrow so the replica matches the mean slice output at tt
 xsr_sw sr_s en_rep vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ rail switch, a few mV at 0.15 mA
 cw_sr sr vss 5f
 
@@ -115,18 +121,20 @@ cw_sr sr vss 5f
 * any imbalance of the slice currents shows on x at once. The 30 nA pair on x_sense runs throughout and alone crosses over below
 * 0.1 MHz once fast_settle is low, under the pole that the gate couplings put on x. All three
 * share the integrator.
-xcmt cmt vn cmt_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stacked with xcmt2 for about 30 nA, slow loop gain with fast_settle low
-xcmt2 cmt_m vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower half of the slow tail
+xcmt cmt vn cmt_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stacked four deep for about 30 nA, slow loop gain with fast_settle low
+xcmt2 cmt_m vn cmt_m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
+xcmt3 cmt_m2 vn cmt_m3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
+xcmt4 cmt_m3 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
 xcm1 cma vhalf cmt vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, vdda/2 input at ss_cold
 xcm2 cm_out x_sense cmt vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, vdda/2 input at ss_cold
-xcmf_a cmf_a vn cmf_sa vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA, half the replica tail
-xcmf_b cmf_b vn cmf_sb vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA, half the replica tail
+xcmf_a cmf_a vn cmf_sa vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
+xcmf_b cmf_b vn cmf_sb vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
 xcmf_swa cmf_sa en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
 xcmf_swb cmf_sb en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
 xcmf_r cmf_a cmf_b vss sky130_fd_pr__res_high_po w=0.35 l=15.4 $ 14 kohm, keeps the gain of a 6 uA pair and slews the integrator four times faster
 xcmf1 cma vhalf cmf_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
 xcmf2 cm_out sr cmf_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
-xcmb cmb vn cmb_s vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 6 uA bank tail
+xcmb cmb vn cmb_s vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 uA bank tail
 xcmb_sw cmb_s en_bank vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
 xcmb1 cma vhalf cmb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
 xcmb2 cm_out x_sense cmb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
@@ -138,4 +146,4 @@ xcmp cm_out vhalf sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, sets the fast loo
 xcma_off cma en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
 xcmo_off cm_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the integrator with vhalf while en is low
 cw_cm_out cm_out vss 5f
-.ends bias_gen
+.ends bias_gen_core

@@ -1,6 +1,7 @@
 // Wake-up sequencer
 
 module wake_sequencer #(
+    parameter int unsigned FINE_COUNT   = 3,
     parameter int unsigned LO_COUNT     = 8,
     parameter int unsigned SETTLE_COUNT = 9,
     parameter int unsigned READY_COUNT  = 12
@@ -9,6 +10,7 @@ module wake_sequencer #(
     input  logic en,
     output logic fast_settle,
     output logic fast_settle_b,
+    output logic fine_settle,
     output logic lo_en,
     output logic ready
 );
@@ -35,11 +37,13 @@ module wake_sequencer #(
             lo_en         <= 1'b0;
             fast_settle   <= 1'b1;
             fast_settle_b <= 1'b0;
+            fine_settle   <= 1'b0;
             ready         <= 1'b0;
         end else begin
             lo_en         <= count >= 4'(LO_COUNT - 1);
             fast_settle   <= count < 4'(SETTLE_COUNT - 1);
             fast_settle_b <= count >= 4'(SETTLE_COUNT - 1);
+            fine_settle   <= count >= 4'(FINE_COUNT - 1);
             ready         <= count >= 4'(READY_COUNT - 1);
         end
     end

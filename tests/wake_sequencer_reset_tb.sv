@@ -9,13 +9,13 @@ module wake_sequencer_reset_tb;
     logic en;
     logic clk_seq = 1'b0;
     logic clk_run = 1'b0;
-    logic fast_settle, fast_settle_b, lo_en, ready;
+    logic fast_settle, fast_settle_b, fine_settle, lo_en, ready;
     int failures = 0;
     int unknowns = 0;
-    realtime lo_en_rise, settle_fall, ready_rise;
+    realtime fine_rise, lo_en_rise, settle_fall, ready_rise;
 
     wake_sequencer dut (
-        .clk_seq, .en, .fast_settle, .fast_settle_b, .lo_en, .ready
+        .clk_seq, .en, .fast_settle, .fast_settle_b, .fine_settle, .lo_en, .ready
     );
 
     // Run clk_seq only while en is high, as lo_gen does
@@ -31,6 +31,7 @@ module wake_sequencer_reset_tb;
 
     always @(negedge en) clk_run = 1'b0;
 
+    always @(posedge fine_settle) fine_rise = $realtime;
     always @(posedge lo_en) lo_en_rise = $realtime;
     always @(negedge fast_settle) settle_fall = $realtime;
     always @(posedge ready) ready_rise = $realtime;
@@ -49,6 +50,7 @@ module wake_sequencer_reset_tb;
         $display("checking reset state: %s", when);
         check({when, ": fast_settle"}, fast_settle, 1'b1);
         check({when, ": fast_settle_b"}, fast_settle_b, 1'b0);
+        check({when, ": fine_settle"}, fine_settle, 1'b0);
         check({when, ": lo_en"}, lo_en, 1'b0);
         check({when, ": ready"}, ready, 1'b0);
     endtask
@@ -58,15 +60,17 @@ module wake_sequencer_reset_tb;
         start = $realtime;
         en = 1'b1;
         wait (ready === 1'b1 || $realtime > start + 400_000);
-        $display("%s: lo_en %0.1f ns, fast_settle low %0.1f ns, ready %0.1f ns after en", when,
-                 (lo_en_rise - start) / 1000.0, (settle_fall - start) / 1000.0, (ready_rise - start) / 1000.0);
+        $display("%s: fine_settle %0.1f ns, lo_en %0.1f ns, fast_settle low %0.1f ns, ready %0.1f ns after en", when,
+                 (fine_rise - start) / 1000.0, (lo_en_rise - start) / 1000.0, (settle_fall - start) / 1000.0,
+                 (ready_rise - start) / 1000.0);
         check({when, ": ready"}, ready, 1'b1);
         check({when, ": lo_en"}, lo_en, 1'b1);
         check({when, ": fast_settle"}, fast_settle, 1'b0);
         check({when, ": fast_settle_b"}, fast_settle_b, 1'b1);
-        if (!(lo_en_rise > start && settle_fall > lo_en_rise && ready_rise > settle_fall)) begin
+        check({when, ": fine_settle"}, fine_settle, 1'b1);
+        if (!(fine_rise > start && lo_en_rise > fine_rise && settle_fall > lo_en_rise && ready_rise > settle_fall)) begin
             failures++;
-            $display("fail: %s: the order is not lo_en, fast_settle low, ready", when);
+            $display("fail: %s: the order is not fine_settle, lo_en, fast_settle low, ready", when);
         end
         if (ready_rise - start > 250_000) begin
             failures++;
