@@ -20,7 +20,7 @@ rbbl_fsb bl_fsb_src bl_fsb 100
 vbbl_fine bl_fine 0 {vdd}
 vbbl_fine_gates bl_fine_gates 0 0
 rbbl_src bl_rf_in 0 50
-xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_rep_gate bl_vhalf bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_vdda 0 bias_gen_core
+xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_rep_gate bl_vmid bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_ib_settle bl_vdda 0 bias_gen_core
 
 xbbl_gmi bl_ib_gmi bl_ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_gmq bl_ib_gmq bl_ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,7 +51,7 @@ ibl_cm_probe 0 bl_vbp_ref dc 0 ac 0
 xbl_bank bl_rf_in bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_gn1 bl_gn2 bl_gn3 bl_gn4 bl_gp1 bl_gp2 bl_gp3 bl_gp4
 + bl_en bl_en_b bl_out1 bl_out2 bl_out3 bl_out4 bl_x bl_x bl_x bl_x bl_x bl_x_sense bl_vdda 0 slice_bank
 xbl_settle bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_gn1 bl_gn2 bl_gn3 bl_gn4 bl_gp1 bl_gp2 bl_gp3 bl_gp4
-+ bl_x bl_vhalf bl_fs bl_fine_gates bl_en bl_vdda 0 gate_settle
++ bl_x bl_vmid bl_ib_settle bl_fs bl_fine_gates bl_en bl_vdda 0 gate_settle
 vbl_phi_ip bl_phi_ip 0 {vdd}
 vbl_phi_qp bl_phi_qp 0 0
 vbl_phi_in bl_phi_in 0 0
@@ -180,6 +180,7 @@ if bl_fu > 0
 else
   echo "Error: bias_loops P ladder, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
 end
+alter vbbl_fine_gates dc = $bl_vd
 echo "bias_loops: slice common mode loop through the bank, fine part of fast settle"
 alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
@@ -224,6 +225,7 @@ end
 alter @ibl_cm_probe[acmag] = 0
 
 alter vbbl_fine dc = 0
+alter vbbl_fine_gates dc = 0
 echo "bias_loops: slice common mode loop through the replica, coarse part of fast settle"
 alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0

@@ -28,6 +28,8 @@ xdut rf_in clk_2lo en lo_en fast_settle fine_settle
 * Start the divider in one state, since its operating point is balanced
 .ic v(xdut.xlo.ip)={vdd} v(xdut.xlo.in)={vdd-0.5} v(xdut.xlo.qp)={vdd-0.5} v(xdut.xlo.qn)={vdd}
 
+* KLU solves the whole unit about 1.6 times faster
+.option klu
 .tran 20p 300n
 .meas tran idd_analog avg i(vdda) from=100n to=300n
 .meas tran idd_lo avg i(vddd) from=100n to=300n

@@ -23,7 +23,7 @@ rfsb fsb_src fsb 100
 rsrc rf_in 0 50
 
 * bias
-xbias en en_b fs fine x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
+xbias en en_b fs fine x_sense vbn_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda 0 bias_gen
 
 * transconductor bias inputs, stand-in for the bb_gm input diode
 xgmi ib_gmi ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,7 +43,7 @@ xampp vbp_ref midp midp ib_ampp en vdda 0 ladder_amp
 * x_sense and bias_gen is opened at the same point.
 xbank rf_in tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b
 + out1 out2 out3 out4 rfj rfj rfj rfj xb x_sense vdda 0 slice_bank
-xsettle tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 xb vhalf fs fine en vdda 0 gate_settle
+xsettle tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 xb vmid ib_settle fs fine en vdda 0 gate_settle
 vbk_probe rfj xb dc 0 ac 0
 ibk_probe 0 rfj dc 0 ac 0
 cw_x xb 0 10f

@@ -14,7 +14,7 @@ rfs fs_src fs 100
 vfine fine 0 0
 
 * bias generator and its block loads
-xbias en en_b fs fine x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
+xbias en en_b fs fine x_sense vbn_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda 0 bias_gen
 .subckt bias_load_diode in vss
 xd in in vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bias_load_diode
@@ -24,6 +24,7 @@ xl3 ib_ampn 0 bias_load_diode
 xl4 ib_ampp 0 bias_load_diode
 xl5 ib_gmi 0 bias_load_diode
 xl6 ib_gmq 0 bias_load_diode
+xl7 ib_settle 0 bias_load_diode
 
 * mixer precharge load and amplifier inputs, stand-ins
 * x_sense is held at mid-supply by a divider in place of the slice bank.

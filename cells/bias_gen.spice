@@ -1,11 +1,11 @@
 * Bias generator
 * The replica pMOS gate is a port of the core so that the stability bench can break the coarse
 * loop there. bias_gen ties it to vbp_ref.
-.subckt bias_gen en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
-xcore en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss bias_gen_core
+.subckt bias_gen en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss
+xcore en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss bias_gen_core
 .ends bias_gen
 
-.subckt bias_gen_core en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref replica_gate vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss
+.subckt bias_gen_core en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref replica_gate vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss
 
 * enable inverter
 xinv_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the slice clamps and enables
@@ -40,6 +40,7 @@ xo_ampn ib_ampn vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xo_ampp ib_ampp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
 xo_gmi ib_gmi vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
 xo_gmq ib_gmq vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xo_settle ib_settle vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, so that the x hold's gm tracks the core's
 
 * slice nMOS replica
 xrep_i vbn_ref vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets about 0.9 mA a slice at tt
@@ -65,6 +66,13 @@ cw_vcm_mix vcm_mix vss 20f
 xhalf_sw half_t en_b vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its drop leaves vhalf within 3 mV of vdda/2
 xhalf_1 half_t vhalf vss sky130_fd_pr__res_high_po w=1 l=32 $ 12 kohm, low source resistance for the integrator plate
 xhalf_2 vhalf vss vss sky130_fd_pr__res_high_po w=1 l=32 $ 12 kohm, matched to the top
+
+* mid-supply reference for the comparisons
+* The integrator hangs on vhalf, which its charge drags by tens of mV when cm_out moves fast.
+* The pairs and gate_settle's x hold compare with this quiet copy instead.
+xmid_sw mid_t en_b vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its drop leaves vmid within 3 mV of vdda/2
+xmid_1 mid_t vmid vss sky130_fd_pr__res_high_po w=1 l=66 $ 24 kohm, only gates to drive
+xmid_2 vmid vss vss sky130_fd_pr__res_high_po w=1 l=66 $ 24 kohm, matched to the top
 
 * slice pMOS replica
 * vbp_ref sits at a scaled replica of the slice pMOS less a trim drop across xrp_s. The trim pair
@@ -115,29 +123,44 @@ xsr_p sr replica_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=2.6
 xsr_sw sr_s en_rep vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ rail switch, a few mV at 0.15 mA
 cw_sr sr vss 5f
 
+* fast pair bias
+* The switched fast tails hang on a diode of their own, so that switching them at the phase
+* change kicks neither vn nor the mirrors of every other block.
+xcf_i vnf vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xcf_d vnf vnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the core diode at half its current, so vnf sits at vn
+xcf_off vnf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the fast tails off
+
 * slice common-mode amplifier
-* In the coarse part of fast settle a 6 uA pair compares the replica with vhalf. In the fine part
-* a pair of the same size compares x with vhalf. gate_settle then holds x with about 200 ohm, so
-* any imbalance of the slice currents shows on x at once. The 30 nA pair on x_sense runs throughout and alone crosses over below
+* In the coarse part of fast settle a fast pair compares the replica with vmid. In the fine part
+* another compares x with vmid. gate_settle then holds x with about 0.5 kohm, so any imbalance of
+* the slice currents shows on x at once. The 30 nA pair on x_sense runs throughout and alone crosses over below
 * 0.1 MHz once fast_settle is low, under the pole that the gate couplings put on x. All three
 * share the integrator.
 xcmt cmt vn cmt_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stacked four deep for about 30 nA, slow loop gain with fast_settle low
 xcmt2 cmt_m vn cmt_m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
 xcmt3 cmt_m2 vn cmt_m3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
 xcmt4 cmt_m3 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
-xcm1 cma vhalf cmt vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, vdda/2 input at ss_cold
-xcm2 cm_out x_sense cmt vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, vdda/2 input at ss_cold
-xcmf_a cmf_a vn cmf_sa vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
-xcmf_b cmf_b vn cmf_sb vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
+xcm1 cma vmid cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, vdda/2 input at ss_cold
+xcm2 cm_out x_sense cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small so that x_sense carries little gate
+xcmf_a cmf_a vnf cmf_sa vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
+xcmf_b cmf_b vnf cmf_sb vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
 xcmf_swa cmf_sa en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
 xcmf_swb cmf_sb en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
 xcmf_r cmf_a cmf_b vss sky130_fd_pr__res_high_po w=0.35 l=15.4 $ 14 kohm, keeps the gain of a 6 uA pair and slews the integrator four times faster
-xcmf1 cma vhalf cmf_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
+xcmf1 cma vmid cmf_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
 xcmf2 cm_out sr cmf_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
-xcmb cmb vn cmb_s vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 uA bank tail
-xcmb_sw cmb_s en_bank vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
-xcmb1 cma vhalf cmb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
-xcmb2 cm_out x_sense cmb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
+xcmb cmb vnf cmb_s vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA bank tail, crossover near 3 MHz
+xcmb_sw cmb_s en_fs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, on for the whole of fast settle
+xcmb1 cmb_1 vmid cmb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small so that x_sense carries little gate
+xcmb2 cmb_2 x_sense cmb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small so that x_sense carries little gate
+
+* bank pair steering
+* The bank pair runs from the start of fast settle and only its drains are switched to the
+* integrator, because switching its tail would kick x_sense through the gate capacitance.
+xcmb_on1 cma en_bank cmb_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steers into the mirror in the fine part
+xcmb_on2 cm_out en_bank cmb_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steers into the integrator in the fine part
+xcmb_dump1 vdda bank_b cmb_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps to the rail in the coarse part
+xcmb_dump2 vdda bank_b cmb_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps to the rail in the coarse part
 xcm3 cma cma vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, small so the mirror comes up within a few ns
 xcm4 cm_out cma vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, small so the mirror comes up within a few ns
 xcmz cm_out cm_z vss sky130_fd_pr__res_high_po w=1 l=22 $ 8 kohm, zero near 5 MHz for the fast loop

@@ -1,6 +1,6 @@
 * Gate fast settle
 .subckt gate_settle vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4
-+ x vhalf fast_settle fine_settle en vdda vss
++ x vmid ib_settle fast_settle fine_settle en vdda vss
 
 * phase enables
 * en_fs spans the whole of fast settle. The nMOS gates are driven by followers in the coarse part
@@ -40,21 +40,19 @@ xfsb_off tail_bias en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0
 
 * x hold
 * With the gates held, the slices are current sources and alone would bring x's 14 pF to its
-* level with a time constant near 65 ns. A follower amplifier pulls x to vhalf, hard in the
-* coarse part and with about 1 kohm in the fine part, so any imbalance of the slice currents
+* level with a time constant near 65 ns. A follower amplifier pulls x to vmid, hard in the
+* coarse part and with about 0.5 kohm in the fine part, so any imbalance of the slice currents
 * shows on x, where bias_gen's fine loop removes it. The follower then carries almost no current
 * at release, so x does not move. It drives x directly, so that its operating point is defined,
 * and its off devices put some tens of fF of junction on x, which come out of the match's shunt
 * capacitor.
-xbb_sw bb_top en_fs_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail switch
-xbb_r bb_top bbias vss sky130_fd_pr__res_high_po w=0.69 l=22 $ about 10 kohm, 0.1 mA reference at tt
-xbb_d bbias bbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference diode
-xbb_off bbias en_fs_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tails off
-xbt_f btail bbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 uA throughout, about 1 kohm of hold in the fine part
+xbb_d ib_settle ib_settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes bias_gen's 10 uA, whose gm tracks the core
+xbb_off ib_settle en_fs_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tails off outside fast settle
+xbt_f btail ib_settle vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.24 mA throughout, about 0.5 kohm of hold in the fine part
 xbt_c btail bbias_c vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 0.6 mA more in the coarse part, which slews x's 14 pF at 40 mV/ns
-xbtc_on bbias_c en_coarse bbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the bias in the coarse part
+xbtc_on bbias_c en_coarse ib_settle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the bias in the coarse part
 xbtc_off bbias_c en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the larger tail off
-xbi1 bmir vhalf btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ short and wide for a low gate-source voltage at a vdda/2 input at ss_cold
+xbi1 bmir vmid btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ short and wide for a low gate-source voltage at a vdda/2 input at ss_cold
 xbi2 x x btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ matches xbi1, unity-gain feedback from x
 xbm1 bmir bmir vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ mirror load, long for a current match within 1 % in the fine part
 xbm2 x bmir vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ mirror load, sources into x

@@ -5,7 +5,7 @@
 + out_ip out_in out_qp out_qn clk_seq vdda vddd vss
 
 * Bias, references and the slice common-mode loop
-xbias en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda vss bias_gen
+xbias en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss bias_gen
 
 * Offset ladders and their mid-node amplifiers
 xladder_n code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 code_n9 code_n10 code_n11 code_n12 code_n13 code_n14 
@@ -19,7 +19,7 @@ xamp_p vbp_ref mid_p mid_p ib_ampp en vdda vss ladder_amp
 xbank rf_in vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b
 + out1 out2 out3 out4 x x x x x x_sense vdda vss slice_bank
 xsettle vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4
-+ x vhalf fast_settle fine_settle en vdda vss gate_settle
++ x vmid ib_settle fast_settle fine_settle en vdda vss gate_settle
 
 * Sampling mixer and recombiner
 xmixer out1 out2 out3 out4 vcm_mix phi_ip phi_qp phi_in phi_qn fast_settle bb_ip bb_in bb_qp bb_qn vss sampling_mixer

@@ -3,7 +3,7 @@
 * the slices' load, wired as in rx_unit. The testbench supplies vdda, en, fs, fsb, rf_in and the
 * four phases, and includes the cells.
 
-xbias en en_b fs fine x_sense vbn_ref vbp_ref vhalf vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
+xbias en en_b fs fine x_sense vbn_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda 0 bias_gen
 
 * transconductor bias inputs, stand-ins for the bb_gm input diodes
 xgmi ib_gmi ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,7 +20,7 @@ xampp vbp_ref midp midp ib_ampp en vdda 0 ladder_amp
 * slice bank, its feedback closed at x
 xbank rf_in tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b
 + out1 out2 out3 out4 x x x x x x_sense vdda 0 slice_bank
-xsettle tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 x vhalf fs fine en vdda 0 gate_settle
+xsettle tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 x vmid ib_settle fs fine en vdda 0 gate_settle
 
 * mixer
 xmixer out1 out2 out3 out4 vcm_mix phi_ip phi_qp phi_in phi_qn fs bb_ip bb_in bb_qp bb_qn 0 sampling_mixer
