@@ -52,8 +52,13 @@ xbt_f btail ib_settle vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48
 xbt_c btail bbias_c vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 0.6 mA more in the coarse part, which slews x's 14 pF at 40 mV/ns
 xbtc_on bbias_c en_coarse ib_settle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the bias in the coarse part
 xbtc_off bbias_c en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the larger tail off
-xbi1 bmir vmid btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ short and wide for a low gate-source voltage at a vdda/2 input at ss_cold
-xbi2 x x btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ matches xbi1, unity-gain feedback from x
+xbi1 bd1 vmid btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ short and wide for a low gate-source voltage at a vdda/2 input at ss_cold
+xbi2 bd2 x btail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ matches xbi1, unity-gain feedback from x
+xbc1 bmir bcas bd1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ cascode, holds both input drains at one level against the short channel's pull
+xbc2 x bcas bd2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ cascode, matches xbc1
+xbcs_sw bcs_t en_fs_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rail switch
+xbcs_r bcs_t bcas vss sky130_fd_pr__res_high_po w=0.35 l=110 $ about 100 kohm, some 8 uA into the cascode bias
+xbcs_d bcas bcas btail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, puts the input drains about 0.2 V above the tail
 xbm1 bmir bmir vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ mirror load, long for a current match within 1 % in the fine part
 xbm2 x bmir vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ mirror load, sources into x
 xbm_off bmir en_fs vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
