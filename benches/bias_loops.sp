@@ -26,9 +26,15 @@ ibl_rep_probe 0 bl_vbp_ref dc 0 ac 0
 xbbl_gmi bl_ib_gmi bl_ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_gmq bl_ib_gmq bl_ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_ladn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 code_n9 code_n10 code_n11 code_n12 code_n13 code_n14
-+ bl_midn bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_ib_ladn bl_en bl_vdda 0 offset_ladder
++ bl_midn bl_tn1 bl_tn2 bl_tn3 bl_tn4 bl_ib_ladn bl_en bl_vresn bl_sensen bl_vdda 0 offset_ladder_core
 xbbl_ladp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 code_p8 code_p9 code_p10 code_p11 code_p12 code_p13 code_p14
-+ bl_midp bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_ib_ladp bl_en bl_vdda 0 offset_ladder
++ bl_midp bl_tp1 bl_tp2 bl_tp3 bl_tp4 bl_ib_ladp bl_en bl_vresp bl_sensep bl_vdda 0 offset_ladder_core
+
+* N and P unit current loops, broken at the sense gate inside each ladder
+vbl_rn_probe bl_vresn bl_sensen dc 0 ac 0
+ibl_rn_probe 0 bl_vresn dc 0 ac 0
+vbl_rp_probe bl_vresp bl_sensep dc 0 ac 0
+ibl_rp_probe 0 bl_vresp dc 0 ac 0
 
 * N ladder loop, broken at the amplifier output
 xbl_ampn bl_vbn_ref bl_midn bl_ln_drive bl_ib_ampn bl_en bl_vdda 0 ladder_amp
@@ -100,6 +106,10 @@ alter @vbl_lp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0
 alter @vbl_cm_probe[acmag] = 0
 alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
 alter @vbl_ln_probe[acmag] = 1
 ac dec 20 1 1e11
@@ -128,7 +138,8 @@ if bl_fu > 0
   if abs(bl_wrap) < 45
     let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
     let bl_fu_mhz = bl_fu/1e6
-    echo "bias_loops N ladder, fast_settle high: crossover $&bl_fu_mhz MHz"
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops N ladder, fast_settle high: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
     echo "phase_margin_deg = $&bl_pm"
   else
     echo "Error: bias_loops N ladder, fast_settle high: positive feedback at the loop gain peak"
@@ -141,6 +152,10 @@ alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
 alter @vbl_cm_probe[acmag] = 0
 alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0
 alter @vbl_lp_probe[acmag] = 1
 ac dec 20 1 1e11
@@ -169,7 +184,8 @@ if bl_fu > 0
   if abs(bl_wrap) < 45
     let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
     let bl_fu_mhz = bl_fu/1e6
-    echo "bias_loops P ladder, fast_settle high: crossover $&bl_fu_mhz MHz"
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops P ladder, fast_settle high: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
     echo "phase_margin_deg = $&bl_pm"
   else
     echo "Error: bias_loops P ladder, fast_settle high: positive feedback at the loop gain peak"
@@ -177,6 +193,102 @@ if bl_fu > 0
 else
   echo "Error: bias_loops P ladder, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
 end
+echo "bias_loops: N ladder unit current loop, fast_settle high"
+alter @vbl_ln_probe[acmag] = 0
+alter @ibl_ln_probe[acmag] = 0
+alter @vbl_lp_probe[acmag] = 0
+alter @ibl_lp_probe[acmag] = 0
+alter @vbl_cm_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 1
+ac dec 20 1 1e11
+set bl_first = $curplot
+let bl_va = v(bl_vresn)
+let bl_ia = i(vbl_rn_probe)
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 1
+ac dec 20 1 1e11
+let bl_vb = v(bl_vresn)
+let bl_ib = i(vbl_rn_probe)
+let bl_loop = -1/(1-1/(2*({$bl_first}.bl_ia*bl_vb-{$bl_first}.bl_va*bl_ib)+{$bl_first}.bl_va+bl_ib))
+let bl_mag = mag(bl_loop)
+let bl_phase = 180/pi*cph(bl_loop)
+let bl_peak = vecmax(bl_mag)
+let bl_at_peak = bl_mag ge bl_peak
+let bl_fpeak = vecmax(bl_at_peak*real(frequency))
+let bl_phase_ref = mean(bl_at_peak*bl_phase)/mean(bl_at_peak)
+let bl_fu = -1
+if bl_peak > 1
+  meas ac bl_fu when bl_mag=1 fall=1 from=$&bl_fpeak > /dev/null
+end
+if bl_fu > 0
+  meas ac bl_phase_u find bl_phase at=$&bl_fu > /dev/null
+  let bl_wrap = bl_phase_ref - 360*floor((bl_phase_ref+180)/360)
+  if abs(bl_wrap) < 45
+    let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
+    let bl_fu_mhz = bl_fu/1e6
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops N ladder unit current, fast_settle high: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
+    echo "phase_margin_deg = $&bl_pm"
+  else
+    echo "Error: bias_loops N ladder unit current, fast_settle high: positive feedback at the loop gain peak"
+  end
+else
+  echo "Error: bias_loops N ladder unit current, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
+end
+echo "bias_loops: P ladder unit current loop, fast_settle high"
+alter @vbl_ln_probe[acmag] = 0
+alter @ibl_ln_probe[acmag] = 0
+alter @vbl_lp_probe[acmag] = 0
+alter @ibl_lp_probe[acmag] = 0
+alter @vbl_cm_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 1
+ac dec 20 1 1e11
+set bl_first = $curplot
+let bl_va = v(bl_vresp)
+let bl_ia = i(vbl_rp_probe)
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 1
+ac dec 20 1 1e11
+let bl_vb = v(bl_vresp)
+let bl_ib = i(vbl_rp_probe)
+let bl_loop = -1/(1-1/(2*({$bl_first}.bl_ia*bl_vb-{$bl_first}.bl_va*bl_ib)+{$bl_first}.bl_va+bl_ib))
+let bl_mag = mag(bl_loop)
+let bl_phase = 180/pi*cph(bl_loop)
+let bl_peak = vecmax(bl_mag)
+let bl_at_peak = bl_mag ge bl_peak
+let bl_fpeak = vecmax(bl_at_peak*real(frequency))
+let bl_phase_ref = mean(bl_at_peak*bl_phase)/mean(bl_at_peak)
+let bl_fu = -1
+if bl_peak > 1
+  meas ac bl_fu when bl_mag=1 fall=1 from=$&bl_fpeak > /dev/null
+end
+if bl_fu > 0
+  meas ac bl_phase_u find bl_phase at=$&bl_fu > /dev/null
+  let bl_wrap = bl_phase_ref - 360*floor((bl_phase_ref+180)/360)
+  if abs(bl_wrap) < 45
+    let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
+    let bl_fu_mhz = bl_fu/1e6
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops P ladder unit current, fast_settle high: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
+    echo "phase_margin_deg = $&bl_pm"
+  else
+    echo "Error: bias_loops P ladder unit current, fast_settle high: positive feedback at the loop gain peak"
+  end
+else
+  echo "Error: bias_loops P ladder unit current, fast_settle high: loop gain peaks at $&bl_peak and never falls through one"
+end
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
 echo "bias_loops: slice common mode loop, fast_settle high"
 alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
@@ -230,6 +342,10 @@ alter @vbl_lp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0
 alter @vbl_cm_probe[acmag] = 0
 alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
 alter @vbl_ln_probe[acmag] = 1
 ac dec 20 1 1e11
@@ -258,7 +374,8 @@ if bl_fu > 0
   if abs(bl_wrap) < 45
     let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
     let bl_fu_mhz = bl_fu/1e6
-    echo "bias_loops N ladder, fast_settle low: crossover $&bl_fu_mhz MHz"
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops N ladder, fast_settle low: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
     echo "phase_margin_deg = $&bl_pm"
   else
     echo "Error: bias_loops N ladder, fast_settle low: positive feedback at the loop gain peak"
@@ -271,6 +388,10 @@ alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
 alter @vbl_cm_probe[acmag] = 0
 alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0
 alter @vbl_lp_probe[acmag] = 1
 ac dec 20 1 1e11
@@ -299,7 +420,8 @@ if bl_fu > 0
   if abs(bl_wrap) < 45
     let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
     let bl_fu_mhz = bl_fu/1e6
-    echo "bias_loops P ladder, fast_settle low: crossover $&bl_fu_mhz MHz"
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops P ladder, fast_settle low: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
     echo "phase_margin_deg = $&bl_pm"
   else
     echo "Error: bias_loops P ladder, fast_settle low: positive feedback at the loop gain peak"
@@ -307,6 +429,102 @@ if bl_fu > 0
 else
   echo "Error: bias_loops P ladder, fast_settle low: loop gain peaks at $&bl_peak and never falls through one"
 end
+echo "bias_loops: N ladder unit current loop, fast_settle low"
+alter @vbl_ln_probe[acmag] = 0
+alter @ibl_ln_probe[acmag] = 0
+alter @vbl_lp_probe[acmag] = 0
+alter @ibl_lp_probe[acmag] = 0
+alter @vbl_cm_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 1
+ac dec 20 1 1e11
+set bl_first = $curplot
+let bl_va = v(bl_vresn)
+let bl_ia = i(vbl_rn_probe)
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 1
+ac dec 20 1 1e11
+let bl_vb = v(bl_vresn)
+let bl_ib = i(vbl_rn_probe)
+let bl_loop = -1/(1-1/(2*({$bl_first}.bl_ia*bl_vb-{$bl_first}.bl_va*bl_ib)+{$bl_first}.bl_va+bl_ib))
+let bl_mag = mag(bl_loop)
+let bl_phase = 180/pi*cph(bl_loop)
+let bl_peak = vecmax(bl_mag)
+let bl_at_peak = bl_mag ge bl_peak
+let bl_fpeak = vecmax(bl_at_peak*real(frequency))
+let bl_phase_ref = mean(bl_at_peak*bl_phase)/mean(bl_at_peak)
+let bl_fu = -1
+if bl_peak > 1
+  meas ac bl_fu when bl_mag=1 fall=1 from=$&bl_fpeak > /dev/null
+end
+if bl_fu > 0
+  meas ac bl_phase_u find bl_phase at=$&bl_fu > /dev/null
+  let bl_wrap = bl_phase_ref - 360*floor((bl_phase_ref+180)/360)
+  if abs(bl_wrap) < 45
+    let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
+    let bl_fu_mhz = bl_fu/1e6
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops N ladder unit current, fast_settle low: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
+    echo "phase_margin_deg = $&bl_pm"
+  else
+    echo "Error: bias_loops N ladder unit current, fast_settle low: positive feedback at the loop gain peak"
+  end
+else
+  echo "Error: bias_loops N ladder unit current, fast_settle low: loop gain peaks at $&bl_peak and never falls through one"
+end
+echo "bias_loops: P ladder unit current loop, fast_settle low"
+alter @vbl_ln_probe[acmag] = 0
+alter @ibl_ln_probe[acmag] = 0
+alter @vbl_lp_probe[acmag] = 0
+alter @ibl_lp_probe[acmag] = 0
+alter @vbl_cm_probe[acmag] = 0
+alter @ibl_cm_probe[acmag] = 0
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 1
+ac dec 20 1 1e11
+set bl_first = $curplot
+let bl_va = v(bl_vresp)
+let bl_ia = i(vbl_rp_probe)
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 1
+ac dec 20 1 1e11
+let bl_vb = v(bl_vresp)
+let bl_ib = i(vbl_rp_probe)
+let bl_loop = -1/(1-1/(2*({$bl_first}.bl_ia*bl_vb-{$bl_first}.bl_va*bl_ib)+{$bl_first}.bl_va+bl_ib))
+let bl_mag = mag(bl_loop)
+let bl_phase = 180/pi*cph(bl_loop)
+let bl_peak = vecmax(bl_mag)
+let bl_at_peak = bl_mag ge bl_peak
+let bl_fpeak = vecmax(bl_at_peak*real(frequency))
+let bl_phase_ref = mean(bl_at_peak*bl_phase)/mean(bl_at_peak)
+let bl_fu = -1
+if bl_peak > 1
+  meas ac bl_fu when bl_mag=1 fall=1 from=$&bl_fpeak > /dev/null
+end
+if bl_fu > 0
+  meas ac bl_phase_u find bl_phase at=$&bl_fu > /dev/null
+  let bl_wrap = bl_phase_ref - 360*floor((bl_phase_ref+180)/360)
+  if abs(bl_wrap) < 45
+    let bl_pm = 180 + bl_phase_u - bl_phase_ref + bl_wrap
+    let bl_fu_mhz = bl_fu/1e6
+    let bl_dc_db = 20*log10(bl_mag[0])
+    echo "bias_loops P ladder unit current, fast_settle low: crossover $&bl_fu_mhz MHz, loop gain $&bl_dc_db dB at 1 Hz"
+    echo "phase_margin_deg = $&bl_pm"
+  else
+    echo "Error: bias_loops P ladder unit current, fast_settle low: positive feedback at the loop gain peak"
+  end
+else
+  echo "Error: bias_loops P ladder unit current, fast_settle low: loop gain peaks at $&bl_peak and never falls through one"
+end
+alter @vbl_rn_probe[acmag] = 0
+alter @ibl_rn_probe[acmag] = 0
+alter @vbl_rp_probe[acmag] = 0
+alter @ibl_rp_probe[acmag] = 0
 echo "bias_loops: slice common mode loop, fast_settle low"
 alter @vbl_ln_probe[acmag] = 0
 alter @ibl_ln_probe[acmag] = 0
