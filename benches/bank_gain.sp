@@ -16,8 +16,6 @@ ven en_src 0 {vdd}
 ren en_src en 100
 vfs fs_src 0 0
 rfs fs_src fs 100
-vfsb fsb_src 0 {vdd}
-rfsb fsb_src fsb 100
 vfine fine 0 0
 
 * 50 ohm source through the board match

@@ -15,8 +15,6 @@ vbbl_vdda bl_vdda 0 {vdd}
 vbbl_en bl_en 0 {vdd}
 vbbl_fs bl_fs_src 0 {vdd}
 rbbl_fs bl_fs_src bl_fs 100
-vbbl_fsb bl_fsb_src 0 0
-rbbl_fsb bl_fsb_src bl_fsb 100
 vbbl_fine bl_fine 0 {vdd}
 vbbl_fine_gates bl_fine_gates 0 0
 rbbl_src bl_rf_in 0 50
@@ -103,7 +101,6 @@ set bl_vd = "$&bl_vd"
 
 * fast_settle high
 alter vbbl_fs dc = $bl_vd
-alter vbbl_fsb dc = 0
 echo "bias_loops: N ladder loop, fast_settle high"
 alter @vbl_lp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0
@@ -391,7 +388,6 @@ alter vbbl_fine dc = $bl_vd
 
 * fast_settle low
 alter vbbl_fs dc = 0
-alter vbbl_fsb dc = $bl_vd
 echo "bias_loops: N ladder loop, fast_settle low"
 alter @vbl_lp_probe[acmag] = 0
 alter @ibl_lp_probe[acmag] = 0

@@ -17,8 +17,6 @@ ren en_src en 100
 vfs fs_src 0 pwl(0 {vdd} 195n {vdd} 195.2n 0)
 rfs fs_src fs 100
 vfine fine 0 pwl(0 0 90n 0 90.2n {vdd})
-vfsb fsb_src 0 pwl(0 0 195n 0 195.2n {vdd})
-rfsb fsb_src fsb 100
 
 * source
 rsrc rf_in src 50

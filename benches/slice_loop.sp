@@ -16,8 +16,6 @@ ren en_src en 100
 vfs fs_src 0 0
 rfs fs_src fs 100
 vfine fine 0 0
-vfsb fsb_src 0 {vdd}
-rfsb fsb_src fsb 100
 
 * source
 rsrc rf_in 0 50

@@ -27,16 +27,22 @@ xco_ip en_coarse en_coarse_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.5
 xco_in en_coarse en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the follower enables
 
 * per-slice gate drive
-xs1 vbn1 vbp1 gn1 gp1 tail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
-xs2 vbn2 vbp2 gn2 gp2 tail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
-xs3 vbn3 vbp3 gn3 gp3 tail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
-xs4 vbn4 vbp4 gn4 gp4 tail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
+xs1 vbn1 vbp1 gn1 gp1 tail_bias ptail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
+xs2 vbn2 vbp2 gn2 gp2 tail_bias ptail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
+xs3 vbn3 vbp3 gn3 gp3 tail_bias ptail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
+xs4 vbn4 vbp4 gn4 gp4 tail_bias ptail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss gate_settle_slice
 
 * follower bias, 75 uA at tt
 xfsb_sw fsb_top en_coarse_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail switch, small drop at 75 uA
 xfsb_r fsb_top tail_bias vss sky130_fd_pr__res_high_po w=0.35 l=15 $ about 16 kohm, 75 uA and a few ns to charge the tail gates
 xfsb_d tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror reference, 1:4 to the follower tails
 xfsb_off tail_bias en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tails off
+
+* pMOS follower bias, 75 uA at tt
+xqsb_sw qsb_bot en_coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rail switch, small drop at 75 uA
+xqsb_r ptail_bias qsb_bot vss sky130_fd_pr__res_high_po w=0.35 l=15 $ about 16 kohm, 75 uA and a few ns to charge the tail gates
+xqsb_d ptail_bias ptail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror reference, 1:4 to the follower tails
+xqsb_off ptail_bias en_coarse vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tails off
 
 * x hold
 * With the gates held, the slices are current sources and alone would bring x's 14 pF to its
@@ -64,12 +70,12 @@ xbm2 x bmir vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd
 xbm_off bmir en_fs vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
 .ends gate_settle
 
-.subckt gate_settle_slice vbn vbp gn gp tail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss
+.subckt gate_settle_slice vbn vbp gn gp tail_bias ptail_bias en_fs en_fs_b en_coarse en_coarse_b en_fine en_fine_b vdda vss
 
-* pMOS gate switch
+* pMOS gate switch, fine part
 * The pMOS gate sits low at every corner, where the nMOS side of a transmission gate conducts.
-xtgn vbp en_fs gp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low resistance against the gate charge
-xtgp vbp en_fs_b gp vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ helps while the gate is near vdda
+xtgn vbp en_fine gp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries only the follower's offset charge
+xtgp vbp en_fine_b gp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps where the gate sits high, at ff_hot
 
 * nMOS gate switch, fine part
 * The nMOS gate sits near 0.9 V, where a rail-driven switch is off at ss_cold, so the switch gate
@@ -107,6 +113,37 @@ xncas_c vss ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpcas_d pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets pcas well below fa
 xpcas_i pcas tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/20 of the tail
 xpcas_c vdda pcas vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, so switching the cascode gates moves pcas little
+
+* pMOS gate follower, coarse part
+* The complement of the nMOS gate's follower. It discharges the gate from vdda towards its tap, so
+* the P ladder need not sink the gate charge at wake-up. The pMOS pair with its wells on the tail
+* works down to the 0.5 V tap of ss_cold.
+xq1 qd1 vbp qs_tail qs_tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ short, little gate area on the tap and on the slice gate
+xq2 qd2 gp qs_tail qs_tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ matches the input device
+xq3 qn3 qa vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load, low gate-source voltage so qa stays under the cascode at ff_hot
+xq4 qn4 qa vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror load, matches xq3
+xq5 qs_tail ptail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.3 mA tail at tt
+xq6 qa en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
+
+* pMOS follower cascodes
+xqc1 qa pcasq qd1 qs_tail sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ only sets the input drain
+xqc2 gp pcasq_on qd2 qs_tail sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xqc1, little drain area on the gate
+xqc3 qa ncasq qn3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ only sets the mirror drain
+xqc4 gp ncasq_on qn4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xqc3, little drain area on the gate
+
+* pMOS follower release
+xpcasq_onn pcasq en_coarse pcasq_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a low bias, logic size
+xpcasq_onp pcasq_on en_coarse vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xncasq_onp ncasq en_coarse_b ncasq_on vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a high bias, logic size
+xncasq_onn ncasq_on en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+
+* pMOS follower cascode bias
+xpcasq_d pcasq pcasq qs_tail qs_tail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, puts the input drains about 0.2 V under qs_tail
+xpcasq_i pcasq ncasq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the ncasq current
+xpcasq_c qs_tail pcasq qs_tail qs_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, so switching the cascode gates moves pcasq little
+xncasq_d ncasq ncasq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets ncasq well above qa
+xncasq_i ncasq ptail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/40 of the tail
+xncasq_c vss ncasq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, so switching the cascode gates moves ncasq little
 .ends gate_settle_slice
 
 * Bootstrapped switch
