@@ -1,4 +1,4 @@
-* P tap step at the fast-settle release
+* Gates and P taps at the fast-settle release
 
 * cells
 .include ../cells/bias_gen.spice
@@ -34,6 +34,7 @@ vphi_qn phi_qn 0 0
 .include include/front.spice
 
 .save v(tp1) v(tp2) v(tp3) v(tp4) v(vbp_ref) v(x) v(vdda)
++ v(gn1) v(gn2) v(gn3) v(gn4) v(gp1) v(gp2) v(gp3) v(gp4) v(tn1) v(tn2) v(tn3) v(tn4)
 
 * The final state comes from an operating point of the same instance with fast_settle low, so a
 * mismatch sample keeps its draw, and the slow loop's microseconds need not be simulated.
@@ -48,6 +49,25 @@ meas tran p4_rel find v(tp4) at=195n > /dev/null
 meas tran ref_rel find v(vbp_ref) at=195n > /dev/null
 meas tran x_rel find v(x) at=195n > /dev/null
 meas tran vd find v(vdda) at=195n > /dev/null
+* worst gate against its own tap, larger of each pair by (a+b+|a-b|)/2
+let gate_error = abs(v(gn1)-v(tn1))
+let next = abs(v(gn2)-v(tn2))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+let next = abs(v(gn3)-v(tn3))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+let next = abs(v(gn4)-v(tn4))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+let next = abs(v(gp1)-v(tp1))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+let next = abs(v(gp2)-v(tp2))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+let next = abs(v(gp3)-v(tp3))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+let next = abs(v(gp4)-v(tp4))
+let gate_error = (gate_error+next+abs(gate_error-next))/2
+meas tran gate_rel find gate_error at=195n > /dev/null
+let gate_error_mv = 1000*gate_rel
+echo "gate_error_mv = $&gate_error_mv"
 set p1 = "$&p1_rel"
 set p2 = "$&p2_rel"
 set p3 = "$&p3_rel"

@@ -132,3 +132,73 @@ Second review
      - Serious
      - The 0.5 mV drift rule also applies to the eight ladder taps.
      - ``scripts/wake_up.py`` and ``tests/test_wake_up.py`` (drifting-tap case)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - After the fast-settle release only the 30 nA pair on x_sense set vbp_ref, so any difference between
+       the replica slice and the bank stepped the P taps and decayed over microseconds, about 13 mV in the
+       worst of 30 samples at ss_cold.
+     - Serious
+     - Fast settle has a coarse part, in which the replica sets vbp_ref, and a fine part, in which gate_settle
+       holds x through about 0.5 kohm and a pair on x_sense closes the loop around the bank itself. The nMOS
+       gates end on their taps through bootstrapped switches, so the bank is at its own balance at the
+       release.
+     - ``tap_step`` bench (the P taps at the release against the final operating point of the same instance),
+       row ``p_tap_step`` with 30 samples at ss_cold; ``bias_loops`` (replica and bank loops); ``wake_up``
+   * - FC-2
+     - The 24 pF of the mixer drained through R_mix alone after the release, with a 66 ns time constant, so a
+       few mV of release step showed as drift in the last 100 ns of the wake-up run.
+     - Serious
+     - The hold and sampling nodes are precharged from m_k through resistors, so they carry no step at the
+       release, R_mix is 4.4 kohm and C_ac 0.5 pF.
+     - ``mixer_release`` bench, ``wake_up`` (drift of the baseband common modes)
+   * - FC-3
+     - Extraction puts the MIM bottom plates and the wiring on x and the gates, and the noise figure had
+       0.16 dB of margin at ss_hot.
+     - Serious
+     - The slices were sized up by a third, R_F raised to 3.5 kohm and R_B to 12 kohm, C_dc's bottom plate
+       moved to the pad side, and the shunt capacitor at x cut to 0.2 pF once the drawn bank and the x hold
+       carry the rest.
+     - ``noise`` on the extracted bank at every corner, with the largest contributors printed; ``bank_gain``
+   * - FC-4
+     - The ladder amplifier was two current-mirror pairs, not the telescopic op-amp that the specification
+       names.
+     - Serious
+     - A telescopic stage with a level-shifted pMOS pair, pMOS cascodes and a cascoded nMOS mirror drives the
+       pass device, with the pull-up and slew boost around it.
+     - ``bias_loops`` (N and P ladder loops), ``ladder_taps`` (``ladder_mid_hold``)
+   * - FC-5
+     - The DAC unit current came from the constant-gm reference, so the step followed 1/(mu R) and was 9.4 mV
+       at ss_cold and 16.1 mV at ff_hot.
+     - Serious
+     - A loop inside offset_ladder forces a flat gate-source voltage across 66 of the string's own units and
+       feeds both DAC lines from it.
+     - ``ladder_taps`` (``ladder_tap_step`` at every corner, and under mismatch), ``bias_loops`` (unit
+       current loops)
+   * - FC-6
+     - Stray output files at the repository root.
+     - Minor
+     - Removed.
+     - Repository listing
+   * - FC-7
+     - ladder_taps held 510 alter lines, and the front was written out again in five benches.
+     - Minor
+     - ladder_taps loops over its cases, segments and bits, and the front is one include,
+       ``benches/include/front.spice``.
+     - The benches themselves
+   * - FC-8
+     - The conversion-gain window sat on a settling common mode.
+     - Minor
+     - Follows from FC-2. The gain was measured once with the window moved 50 ns later.
+     - The record of that run in ``doc/records/conversion-gain-window.md``
