@@ -1,29 +1,46 @@
 * Transconductor headroom at the -20 dBm crest
-.param vpk=431m
 .param fif=5e6
 
-* supplies and bias
+* Differential crest at the hold nodes for a -20 dBm input, from the unit's conversion-gain deck run
+* at -20 dBm at each corner (hold-node difference, raw peak over 100 to 300 ns, rounded up to 10 mV)
+.param peak_tt=480m peak_ss_cold=560m peak_ss_hot=550m peak_ff_hot=390m
+
+* supplies
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
-ibias 0 ibias 10u
+vfs fs 0 0
+vfsb fsb 0 {vdd}
 
-* differential input at the mixer common mode
-vinp src_p 0 dc 0.25 sin(0.25 {vpk/2} {fif})
-vinn src_n 0 dc 0.25 sin(0.25 {-vpk/2} {fif})
+* bias generator, for vcm_mix and the transconductor bias
+vx x_src 0 {vdd/2}
+rx x_src x_sense 40k
+xbias en en_b fs fsb x_sense vbn_ref vbp_ref vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
+xladn ib_ladn ib_ladn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xladp ib_ladp ib_ladp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xampn ib_ampn ib_ampn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xampp ib_ampp ib_ampp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgmq ib_gmq ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Drive the inputs differentially about vcm_mix, less the 7.5 mV by which the running LO holds the
+* hold nodes below it at ff_hot. The crest is picked by the corner's supply and temperature.
+binp src_p vcm_mix v = -7.5m + 0.5*(vdd > 1.9 ? peak_ff_hot : (vdd < 1.7 ? (temper < 0 ? peak_ss_cold : peak_ss_hot) : peak_tt))*sin(2*pi*fif*time)
+binn src_n vcm_mix v = -7.5m - 0.5*(vdd > 1.9 ? peak_ff_hot : (vdd < 1.7 ? (temper < 0 ? peak_ss_cold : peak_ss_hot) : peak_tt))*sin(2*pi*fif*time)
 rinp src_p inp 100
 rinn src_n inn 100
 * stand-in for the mixer hold capacitance
 chold_p inp 0 2p
 chold_n inn 0 2p
 
-xgm inp inn outp outn ibias en vdda 0 bb_gm
+xgm inp inn outp outn ib_gmi en vdda 0 bb_gm
 rload outp outn 2k
 coutp outp 0 0.5p
 coutn outn 0 0.5p
 
+.include ../cells/bias_gen.spice
 .include ../cells/bb_gm.spice
 
 .control
+set num_threads=1
 * collect terminal voltages and saturation voltages of every signal-path device
 save outp outn
 save @m.xgm.xcore.xin_p.msky130_fd_pr__pfet_01v8[vds] @m.xgm.xcore.xin_p.msky130_fd_pr__pfet_01v8[vgs] @m.xgm.xcore.xin_p.msky130_fd_pr__pfet_01v8[vth] @m.xgm.xcore.xin_p.msky130_fd_pr__pfet_01v8[vdsat]

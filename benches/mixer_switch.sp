@@ -1,32 +1,41 @@
 * Mixer switch overdrive
-.param amp=228m
 .param tquiet=40n
 .param tlo={1/915e6}
 .param tedge=40p
 .param tflat={tlo/4-2*tedge}
 
-* supplies and references
+* Largest slice output amplitude for a -20 dBm input, from the unit's conversion-gain deck run at
+* -20 dBm at each corner (half the peak-to-peak over 100 to 300 ns, rounded up to 10 mV)
+.param amp_tt=280m amp_ss_cold=320m amp_ss_hot=330m amp_ff_hot=240m
+
+* supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ven en 0 {vdd}
-vcm vcm_src 0 0.25
-rcm vcm_src vcm_mix 100
+vfsb fsb 0 {vdd}
 * Fast-settle is raised a second time once the signal is on, so the precharge
 * switches are also seen at the -20 dBm peak.
 vfast fast_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 44n 0 44.2n {vdd} 60n {vdd} 60.2n 0)
 rfast fast_src fast_settle 200
-ibias_i 0 ibias_i 10u
-ibias_q 0 ibias_q 10u
 
-* slice outputs, quiet for the first 40 ns, then 920 MHz at the -20 dBm level
-vs1 src1 0 dc 0.9 sin(0.9 {amp} 920e6 {tquiet})
-vs2 src2 0 dc 0.9 sin(0.9 {amp} 920e6 {tquiet})
-vs3 src3 0 dc 0.9 sin(0.9 {amp} 920e6 {tquiet})
-vs4 src4 0 dc 0.9 sin(0.9 {amp} 920e6 {tquiet})
-rs1 src1 in1 300
-rs2 src2 in2 300
-rs3 src3 in3 300
-rs4 src4 in4 300
+* bias generator, for vcm_mix and the transconductor bias
+vx x_src 0 {vdd/2}
+rx x_src x_sense 40k
+xbias en en_b fs_bias fsb x_sense vbn_ref vbp_ref vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq vdda 0 bias_gen
+vfs_bias fs_bias 0 0
+xladn ib_ladn ib_ladn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xladp ib_ladp ib_ladp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xampn ib_ampn ib_ampn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xampp ib_ampp ib_ampp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Drive the slice outputs, quiet for the first 40 ns, then at their -20 dBm amplitude at 920 MHz.
+* The 50 ohm source is stiffer than a slice, so the mixer sees at least the amplitude that the
+* slices deliver.
+bslice src 0 v = vdd/2 + (time > tquiet ? 1 : 0)*(vdd > 1.9 ? amp_ff_hot : (vdd < 1.7 ? (temper < 0 ? amp_ss_cold : amp_ss_hot) : amp_tt))*sin(2*pi*920e6*(time - tquiet))
+rs1 src in1 50
+rs2 src in2 50
+rs3 src in3 50
+rs4 src in4 50
 
 * LO phases in the order I+, Q+, I-, Q-
 vphi_ip lo_ip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tflat} {tlo})
@@ -40,8 +49,8 @@ rphi_qn lo_qn phi_qn 30
 
 * mixer with its transconductor loads
 xmix in1 in2 in3 in4 vcm_mix phi_ip phi_qp phi_in phi_qn fast_settle bb_ip bb_in bb_qp bb_qn 0 sampling_mixer
-xgm_i bb_ip bb_in out_ip out_in ibias_i en vdda 0 bb_gm
-xgm_q bb_qp bb_qn out_qp out_qn ibias_q en vdda 0 bb_gm
+xgm_i bb_ip bb_in out_ip out_in ib_gmi en vdda 0 bb_gm
+xgm_q bb_qp bb_qn out_qp out_qn ib_gmq en vdda 0 bb_gm
 rload_i out_ip out_in 2k
 rload_q out_qp out_qn 2k
 cout_ip out_ip 0 0.5p
@@ -49,11 +58,14 @@ cout_in out_in 0 0.5p
 cout_qp out_qp 0 0.5p
 cout_qn out_qn 0 0.5p
 
+.include ../cells/bias_gen.spice
 .include ../cells/sampling_mixer.spice
 .include ../cells/bb_gm.spice
 
 .control
-save bb_in bb_ip bb_qn bb_qp fast_settle phi_in phi_ip phi_qn phi_qp vcm_mix xmix.xrow1.m xmix.xrow1.s_in xmix.xrow1.s_ip xmix.xrow1.s_qn xmix.xrow1.s_qp xmix.xrow2.m xmix.xrow2.s_in xmix.xrow2.s_ip xmix.xrow2.s_qn xmix.xrow2.s_qp xmix.xrow3.m xmix.xrow3.s_in xmix.xrow3.s_ip xmix.xrow3.s_qn xmix.xrow3.s_qp xmix.xrow4.m xmix.xrow4.s_in xmix.xrow4.s_ip xmix.xrow4.s_qn xmix.xrow4.s_qp vddd i(vphi_ip)
+set num_threads=1
+save bb_in bb_ip bb_qn bb_qp fast_settle phi_in phi_ip phi_qn phi_qp vcm_mix xmix.m1 xmix.xrow1.s_in xmix.xrow1.s_ip xmix.xrow1.s_qn xmix.xrow1.s_qp xmix.m2 xmix.xrow2.s_in xmix.xrow2.s_ip xmix.xrow2.s_qn xmix.xrow2.s_qp xmix.m3 xmix.xrow3.s_in xmix.xrow3.s_ip xmix.xrow3.s_qn xmix.xrow3.s_qp xmix.m4 xmix.xrow4.s_in xmix.xrow4.s_ip xmix.xrow4.s_qn xmix.xrow4.s_qp vddd i(vphi_ip)
+save xmix.xrow1.pre_ip xmix.xrow1.pre_qp xmix.xrow1.pre_in xmix.xrow1.pre_qn xmix.xrow2.pre_ip xmix.xrow2.pre_qp xmix.xrow2.pre_in xmix.xrow2.pre_qn xmix.xrow3.pre_ip xmix.xrow3.pre_qp xmix.xrow3.pre_in xmix.xrow3.pre_qn xmix.xrow4.pre_ip xmix.xrow4.pre_qp xmix.xrow4.pre_in xmix.xrow4.pre_qn xmix.pre_ip xmix.pre_in xmix.pre_qp xmix.pre_qn
 save @m.xmix.xrow1.xs_ip.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow1.xs_qp.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow1.xs_in.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow1.xs_qn.msky130_fd_pr__nfet_01v8[vth]
 save @m.xmix.xrow2.xs_ip.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow2.xs_qp.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow2.xs_in.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow2.xs_qn.msky130_fd_pr__nfet_01v8[vth]
 save @m.xmix.xrow3.xs_ip.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow3.xs_qp.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow3.xs_in.msky130_fd_pr__nfet_01v8[vth] @m.xmix.xrow3.xs_qn.msky130_fd_pr__nfet_01v8[vth]
@@ -83,52 +95,52 @@ let gate_load_ff = -1e15*phase_charge/mean(v(vddd))
 * is the first 40 ns, and the -20 dBm peak is searched from 44 ns on.
 echo "mixer_switch: overdrive of every switch"
 * sampling switches
-let ov = v(phi_ip) - 0.5*(v(xmix.xrow1.m) + v(xmix.xrow1.s_ip) + abs(v(xmix.xrow1.m) - v(xmix.xrow1.s_ip))) - @m.xmix.xrow1.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
+let ov = v(phi_ip) - 0.5*(v(xmix.m1) + v(xmix.xrow1.s_ip) + abs(v(xmix.m1) - v(xmix.xrow1.s_ip))) - @m.xmix.xrow1.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
 let rest_sampling = vecmin(ov + 10*(time gt 40e-9))
 let peak_sampling = vecmin(ov + 10*(time lt 44e-9))
-let ov = v(phi_qp) - 0.5*(v(xmix.xrow1.m) + v(xmix.xrow1.s_qp) + abs(v(xmix.xrow1.m) - v(xmix.xrow1.s_qp))) - @m.xmix.xrow1.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
+let ov = v(phi_qp) - 0.5*(v(xmix.m1) + v(xmix.xrow1.s_qp) + abs(v(xmix.m1) - v(xmix.xrow1.s_qp))) - @m.xmix.xrow1.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_in) - 0.5*(v(xmix.xrow1.m) + v(xmix.xrow1.s_in) + abs(v(xmix.xrow1.m) - v(xmix.xrow1.s_in))) - @m.xmix.xrow1.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
+let ov = v(phi_in) - 0.5*(v(xmix.m1) + v(xmix.xrow1.s_in) + abs(v(xmix.m1) - v(xmix.xrow1.s_in))) - @m.xmix.xrow1.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qn) - 0.5*(v(xmix.xrow1.m) + v(xmix.xrow1.s_qn) + abs(v(xmix.xrow1.m) - v(xmix.xrow1.s_qn))) - @m.xmix.xrow1.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
+let ov = v(phi_qn) - 0.5*(v(xmix.m1) + v(xmix.xrow1.s_qn) + abs(v(xmix.m1) - v(xmix.xrow1.s_qn))) - @m.xmix.xrow1.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_ip) - 0.5*(v(xmix.xrow2.m) + v(xmix.xrow2.s_ip) + abs(v(xmix.xrow2.m) - v(xmix.xrow2.s_ip))) - @m.xmix.xrow2.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
+let ov = v(phi_ip) - 0.5*(v(xmix.m2) + v(xmix.xrow2.s_ip) + abs(v(xmix.m2) - v(xmix.xrow2.s_ip))) - @m.xmix.xrow2.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qp) - 0.5*(v(xmix.xrow2.m) + v(xmix.xrow2.s_qp) + abs(v(xmix.xrow2.m) - v(xmix.xrow2.s_qp))) - @m.xmix.xrow2.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
+let ov = v(phi_qp) - 0.5*(v(xmix.m2) + v(xmix.xrow2.s_qp) + abs(v(xmix.m2) - v(xmix.xrow2.s_qp))) - @m.xmix.xrow2.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_in) - 0.5*(v(xmix.xrow2.m) + v(xmix.xrow2.s_in) + abs(v(xmix.xrow2.m) - v(xmix.xrow2.s_in))) - @m.xmix.xrow2.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
+let ov = v(phi_in) - 0.5*(v(xmix.m2) + v(xmix.xrow2.s_in) + abs(v(xmix.m2) - v(xmix.xrow2.s_in))) - @m.xmix.xrow2.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qn) - 0.5*(v(xmix.xrow2.m) + v(xmix.xrow2.s_qn) + abs(v(xmix.xrow2.m) - v(xmix.xrow2.s_qn))) - @m.xmix.xrow2.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
+let ov = v(phi_qn) - 0.5*(v(xmix.m2) + v(xmix.xrow2.s_qn) + abs(v(xmix.m2) - v(xmix.xrow2.s_qn))) - @m.xmix.xrow2.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_ip) - 0.5*(v(xmix.xrow3.m) + v(xmix.xrow3.s_ip) + abs(v(xmix.xrow3.m) - v(xmix.xrow3.s_ip))) - @m.xmix.xrow3.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
+let ov = v(phi_ip) - 0.5*(v(xmix.m3) + v(xmix.xrow3.s_ip) + abs(v(xmix.m3) - v(xmix.xrow3.s_ip))) - @m.xmix.xrow3.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qp) - 0.5*(v(xmix.xrow3.m) + v(xmix.xrow3.s_qp) + abs(v(xmix.xrow3.m) - v(xmix.xrow3.s_qp))) - @m.xmix.xrow3.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
+let ov = v(phi_qp) - 0.5*(v(xmix.m3) + v(xmix.xrow3.s_qp) + abs(v(xmix.m3) - v(xmix.xrow3.s_qp))) - @m.xmix.xrow3.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_in) - 0.5*(v(xmix.xrow3.m) + v(xmix.xrow3.s_in) + abs(v(xmix.xrow3.m) - v(xmix.xrow3.s_in))) - @m.xmix.xrow3.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
+let ov = v(phi_in) - 0.5*(v(xmix.m3) + v(xmix.xrow3.s_in) + abs(v(xmix.m3) - v(xmix.xrow3.s_in))) - @m.xmix.xrow3.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qn) - 0.5*(v(xmix.xrow3.m) + v(xmix.xrow3.s_qn) + abs(v(xmix.xrow3.m) - v(xmix.xrow3.s_qn))) - @m.xmix.xrow3.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
+let ov = v(phi_qn) - 0.5*(v(xmix.m3) + v(xmix.xrow3.s_qn) + abs(v(xmix.m3) - v(xmix.xrow3.s_qn))) - @m.xmix.xrow3.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_ip) - 0.5*(v(xmix.xrow4.m) + v(xmix.xrow4.s_ip) + abs(v(xmix.xrow4.m) - v(xmix.xrow4.s_ip))) - @m.xmix.xrow4.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
+let ov = v(phi_ip) - 0.5*(v(xmix.m4) + v(xmix.xrow4.s_ip) + abs(v(xmix.m4) - v(xmix.xrow4.s_ip))) - @m.xmix.xrow4.xs_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_ip) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qp) - 0.5*(v(xmix.xrow4.m) + v(xmix.xrow4.s_qp) + abs(v(xmix.xrow4.m) - v(xmix.xrow4.s_qp))) - @m.xmix.xrow4.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
+let ov = v(phi_qp) - 0.5*(v(xmix.m4) + v(xmix.xrow4.s_qp) + abs(v(xmix.m4) - v(xmix.xrow4.s_qp))) - @m.xmix.xrow4.xs_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qp) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_in) - 0.5*(v(xmix.xrow4.m) + v(xmix.xrow4.s_in) + abs(v(xmix.xrow4.m) - v(xmix.xrow4.s_in))) - @m.xmix.xrow4.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
+let ov = v(phi_in) - 0.5*(v(xmix.m4) + v(xmix.xrow4.s_in) + abs(v(xmix.m4) - v(xmix.xrow4.s_in))) - @m.xmix.xrow4.xs_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_in) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(phi_qn) - 0.5*(v(xmix.xrow4.m) + v(xmix.xrow4.s_qn) + abs(v(xmix.xrow4.m) - v(xmix.xrow4.s_qn))) - @m.xmix.xrow4.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
+let ov = v(phi_qn) - 0.5*(v(xmix.m4) + v(xmix.xrow4.s_qn) + abs(v(xmix.m4) - v(xmix.xrow4.s_qn))) - @m.xmix.xrow4.xs_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(phi_qn) gt 0.98*v(vddd)))
 let rest_sampling = min(rest_sampling, vecmin(ov + 10*(time gt 40e-9)))
 let peak_sampling = min(peak_sampling, vecmin(ov + 10*(time lt 44e-9)))
 
@@ -183,76 +195,76 @@ let rest_recombination = min(rest_recombination, vecmin(ov + 10*(time gt 40e-9))
 let peak_recombination = min(peak_recombination, vecmin(ov + 10*(time lt 44e-9)))
 
 * precharge switches
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.s_ip) + v(vcm_mix) + abs(v(xmix.xrow1.s_ip) - v(vcm_mix))) - @m.xmix.xrow1.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.pre_ip) + v(xmix.m1) + abs(v(xmix.xrow1.pre_ip) - v(xmix.m1))) - @m.xmix.xrow1.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = vecmin(ov + 10*(time gt 40e-9))
 let peak_precharge = vecmin(ov + 10*(time lt 44e-9))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.s_qp) + v(vcm_mix) + abs(v(xmix.xrow1.s_qp) - v(vcm_mix))) - @m.xmix.xrow1.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.pre_qp) + v(xmix.m1) + abs(v(xmix.xrow1.pre_qp) - v(xmix.m1))) - @m.xmix.xrow1.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.s_in) + v(vcm_mix) + abs(v(xmix.xrow1.s_in) - v(vcm_mix))) - @m.xmix.xrow1.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.pre_in) + v(xmix.m1) + abs(v(xmix.xrow1.pre_in) - v(xmix.m1))) - @m.xmix.xrow1.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.s_qn) + v(vcm_mix) + abs(v(xmix.xrow1.s_qn) - v(vcm_mix))) - @m.xmix.xrow1.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.pre_qn) + v(xmix.m1) + abs(v(xmix.xrow1.pre_qn) - v(xmix.m1))) - @m.xmix.xrow1.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow1.m) + v(vcm_mix) + abs(v(xmix.xrow1.m) - v(vcm_mix))) - @m.xmix.xrow1.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.m1) + v(vcm_mix) + abs(v(xmix.m1) - v(vcm_mix))) - @m.xmix.xrow1.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.s_ip) + v(vcm_mix) + abs(v(xmix.xrow2.s_ip) - v(vcm_mix))) - @m.xmix.xrow2.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.pre_ip) + v(xmix.m2) + abs(v(xmix.xrow2.pre_ip) - v(xmix.m2))) - @m.xmix.xrow2.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.s_qp) + v(vcm_mix) + abs(v(xmix.xrow2.s_qp) - v(vcm_mix))) - @m.xmix.xrow2.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.pre_qp) + v(xmix.m2) + abs(v(xmix.xrow2.pre_qp) - v(xmix.m2))) - @m.xmix.xrow2.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.s_in) + v(vcm_mix) + abs(v(xmix.xrow2.s_in) - v(vcm_mix))) - @m.xmix.xrow2.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.pre_in) + v(xmix.m2) + abs(v(xmix.xrow2.pre_in) - v(xmix.m2))) - @m.xmix.xrow2.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.s_qn) + v(vcm_mix) + abs(v(xmix.xrow2.s_qn) - v(vcm_mix))) - @m.xmix.xrow2.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.pre_qn) + v(xmix.m2) + abs(v(xmix.xrow2.pre_qn) - v(xmix.m2))) - @m.xmix.xrow2.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow2.m) + v(vcm_mix) + abs(v(xmix.xrow2.m) - v(vcm_mix))) - @m.xmix.xrow2.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.m2) + v(vcm_mix) + abs(v(xmix.m2) - v(vcm_mix))) - @m.xmix.xrow2.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.s_ip) + v(vcm_mix) + abs(v(xmix.xrow3.s_ip) - v(vcm_mix))) - @m.xmix.xrow3.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.pre_ip) + v(xmix.m3) + abs(v(xmix.xrow3.pre_ip) - v(xmix.m3))) - @m.xmix.xrow3.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.s_qp) + v(vcm_mix) + abs(v(xmix.xrow3.s_qp) - v(vcm_mix))) - @m.xmix.xrow3.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.pre_qp) + v(xmix.m3) + abs(v(xmix.xrow3.pre_qp) - v(xmix.m3))) - @m.xmix.xrow3.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.s_in) + v(vcm_mix) + abs(v(xmix.xrow3.s_in) - v(vcm_mix))) - @m.xmix.xrow3.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.pre_in) + v(xmix.m3) + abs(v(xmix.xrow3.pre_in) - v(xmix.m3))) - @m.xmix.xrow3.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.s_qn) + v(vcm_mix) + abs(v(xmix.xrow3.s_qn) - v(vcm_mix))) - @m.xmix.xrow3.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.pre_qn) + v(xmix.m3) + abs(v(xmix.xrow3.pre_qn) - v(xmix.m3))) - @m.xmix.xrow3.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow3.m) + v(vcm_mix) + abs(v(xmix.xrow3.m) - v(vcm_mix))) - @m.xmix.xrow3.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.m3) + v(vcm_mix) + abs(v(xmix.m3) - v(vcm_mix))) - @m.xmix.xrow3.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.s_ip) + v(vcm_mix) + abs(v(xmix.xrow4.s_ip) - v(vcm_mix))) - @m.xmix.xrow4.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.pre_ip) + v(xmix.m4) + abs(v(xmix.xrow4.pre_ip) - v(xmix.m4))) - @m.xmix.xrow4.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.s_qp) + v(vcm_mix) + abs(v(xmix.xrow4.s_qp) - v(vcm_mix))) - @m.xmix.xrow4.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.pre_qp) + v(xmix.m4) + abs(v(xmix.xrow4.pre_qp) - v(xmix.m4))) - @m.xmix.xrow4.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.s_in) + v(vcm_mix) + abs(v(xmix.xrow4.s_in) - v(vcm_mix))) - @m.xmix.xrow4.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.pre_in) + v(xmix.m4) + abs(v(xmix.xrow4.pre_in) - v(xmix.m4))) - @m.xmix.xrow4.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.s_qn) + v(vcm_mix) + abs(v(xmix.xrow4.s_qn) - v(vcm_mix))) - @m.xmix.xrow4.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.pre_qn) + v(xmix.m4) + abs(v(xmix.xrow4.pre_qn) - v(xmix.m4))) - @m.xmix.xrow4.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(xmix.xrow4.m) + v(vcm_mix) + abs(v(xmix.xrow4.m) - v(vcm_mix))) - @m.xmix.xrow4.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.m4) + v(vcm_mix) + abs(v(xmix.m4) - v(vcm_mix))) - @m.xmix.xrow4.xpre_m.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(bb_ip) + v(vcm_mix) + abs(v(bb_ip) - v(vcm_mix))) - @m.xmix.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.pre_ip) + v(xmix.m1) + abs(v(xmix.pre_ip) - v(xmix.m1))) - @m.xmix.xpre_ip.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(bb_qp) + v(vcm_mix) + abs(v(bb_qp) - v(vcm_mix))) - @m.xmix.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.pre_qp) + v(xmix.m3) + abs(v(xmix.pre_qp) - v(xmix.m3))) - @m.xmix.xpre_qp.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(bb_in) + v(vcm_mix) + abs(v(bb_in) - v(vcm_mix))) - @m.xmix.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.pre_in) + v(xmix.m2) + abs(v(xmix.pre_in) - v(xmix.m2))) - @m.xmix.xpre_in.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
-let ov = v(fast_settle) - 0.5*(v(bb_qn) + v(vcm_mix) + abs(v(bb_qn) - v(vcm_mix))) - @m.xmix.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
+let ov = v(fast_settle) - 0.5*(v(xmix.pre_qn) + v(xmix.m4) + abs(v(xmix.pre_qn) - v(xmix.m4))) - @m.xmix.xpre_qn.msky130_fd_pr__nfet_01v8[vth] + 10*(1 - (v(fast_settle) gt 0.98*v(vddd)))
 let rest_precharge = min(rest_precharge, vecmin(ov + 10*(time gt 40e-9)))
 let peak_precharge = min(peak_precharge, vecmin(ov + 10*(time lt 44e-9)))
 
