@@ -16,12 +16,11 @@ xhold_qn bb_qn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, recombination po
 * hold precharge
 * Each hold node is precharged from one row's m_k through a resistor. Once the LO runs, the
 * switching sets the hold nodes a few mV below m_k (most at ff_hot), and the resistor pulls them
-* only 3 % of the way back, so they barely move when fast_settle falls. The current it carries
-* circulates through the row and leaves m_k where R_mix and vcm_mix put it.
-xpre_ip pre_ip fast_settle m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xpre_in pre_in fast_settle m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xpre_qp pre_qp fast_settle m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xpre_qn pre_qn fast_settle m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
+* only 3 % of the way back, so they barely move when fast_settle falls.
+xpre_ip pre_ip fast_settle m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
+xpre_in pre_in fast_settle m2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
+xpre_qp pre_qp fast_settle m3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
+xpre_qn pre_qn fast_settle m4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
 xrpre_ip pre_ip bb_ip vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ about 12 kohm, 28 ns with the hold node
 xrpre_in pre_in bb_in vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ about 12 kohm, 28 ns with the hold node
 xrpre_qp pre_qp bb_qp vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ about 12 kohm, 28 ns with the hold node
@@ -70,10 +69,10 @@ xr_in s_in phi_ip bb_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xr_qn s_qn phi_qp bb_qn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, the share is an IIR step and needs no full settling
 
 * sampling capacitor precharge, from m through resistors as at the hold nodes
-xpre_ip pre_ip fast_settle m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xpre_qp pre_qp fast_settle m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xpre_in pre_in fast_settle m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xpre_qn pre_qn fast_settle m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
+xpre_ip pre_ip fast_settle m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
+xpre_qp pre_qp fast_settle m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
+xpre_in pre_in fast_settle m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
+xpre_qn pre_qn fast_settle m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the resistor sets the current, the width keeps the threshold low at the -20 dBm crest
 xrpre_ip pre_ip s_ip vss sky130_fd_pr__res_high_po w=0.35 l=35.2 $ about 36 kohm, 27 ns with C_s
 xrpre_qp pre_qp s_qp vss sky130_fd_pr__res_high_po w=0.35 l=35.2 $ about 36 kohm, 27 ns with C_s
 xrpre_in pre_in s_in vss sky130_fd_pr__res_high_po w=0.35 l=35.2 $ about 36 kohm, 27 ns with C_s
