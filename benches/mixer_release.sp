@@ -1,6 +1,5 @@
 * Baseband common modes at the fast-settle release
 .include include/codes_nominal.spice
-.param tlo={1/915e6}
 .param trelease=30n
 
 * supplies and the 1.83 GHz clock through 50 ohm
