@@ -163,8 +163,8 @@ xcmb_dump1 vdda bank_b cmb_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xcmb_dump2 vdda bank_b cmb_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps to the rail in the coarse part
 xcm3 cma cma vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, small so the mirror comes up within a few ns
 xcm4 cm_out cma vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, small so the mirror comes up within a few ns
-xcmz cm_out cm_z vss sky130_fd_pr__res_high_po w=1 l=22 $ 8 kohm, zero near 5 MHz for the fast loop
-xcmc cm_z vhalf sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF integrator, held across the trim pair so it starts balanced
+xcmz cm_out cm_z vss sky130_fd_pr__res_high_po w=1 l=33 $ 12 kohm, zero near 1.7 MHz, where the fine loop crosses over at ss_cold
+xcmc cm_z vhalf sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF integrator, held across the trim pair so it starts balanced
 xcmp cm_out vhalf sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, sets the fast loop crossover above the zero
 xcma_off cma en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
 xcmo_off cm_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the integrator with vhalf while en is low

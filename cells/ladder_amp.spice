@@ -49,11 +49,11 @@ xma_off ma en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 cw_o o vss 5f
 
 * output stage
-xpass out o vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ sinks 0.3 mA of wake-up charge at ss_cold
+xpass out o vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ sinks 0.3 mA of wake-up charge at ss_cold; a low-threshold pass took o so low at ff_hot that the mid hold failed
 xbleed out bpl vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA standing pull-up, above the worst code imbalance plus the shift current
 xo_off o en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ releases the output while en is low
 xcm out o_c sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF Miller capacitor
-xrz o_c o vss sky130_fd_pr__res_high_po w=1 l=6 $ 2.3 kohm zero, cancels the output pole
+xrz o_c o vss sky130_fd_pr__res_high_po w=1 l=9 $ 3.4 kohm, puts the zero under the output pole for 66 deg with the P ladder at ss_cold
 cw_out out vss 10f
 
 * pass gate clamps
@@ -64,9 +64,9 @@ cw_out out vss 10f
 * reference, so the pass takes at most about 0.16 mA while the boost raises the N mid. Both are
 * off at rest.
 xoc_p ocl bpl vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 3 uA into the clamp reference
-xoc_d ocl ocl ocm vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 times the clamp device, which then carries about 60 nA at the clamp level
+xoc_d ocl ocl ocm vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 times the clamp device, which then carries about 0.5 uA at the clamp level
 xoc_r ocm ocm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pass replica at a sixth of its current density
-xo_clamp vdda ocl o vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower clamp
+xo_clamp vdda ocl o vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower clamp, wide enough to source the Miller current of a falling mid without letting o far under its level
 xmx_r mxp o vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ 1/32 pass replica
 xmx_d mxp mxp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the replica current around
 xmx_c my mxp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 against the reference
@@ -75,7 +75,7 @@ xmx_k o my vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 
 * slew boost
 * Each boost pair is unbalanced, so it idles at a few uA and steers its whole tail only once the
-* mid is some 50 mV off. Its mirror then sources up to 0.8 mA or sinks up to 0.1 mA into the mid,
+* mid is some 50 mV off. Its mirror then sources up to 0.8 mA or sinks up to 0.4 mA into the mid,
 * which charges the slice gates through R_B at wake-up. The pairs that lack headroom at a corner
 * simply stay off there.
 xbt_n btn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-up pair
@@ -90,5 +90,5 @@ xbn2_l vdda inp btn2 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.
 xbdp_d bdp bdp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pair current around
 xbdp_o bdn bdp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the pull-down mirror
 xbd_d bdn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, wide so the pull-down lets go quickly
-xbd_o out bdn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 5 times the diode
+xbd_o out bdn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ 20 times the diode, pulls the P mid down from vdda within about 30 ns at ss_cold
 .ends ladder_amp
