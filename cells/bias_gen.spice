@@ -13,7 +13,7 @@ xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * constant-gm core, 20 uA
 xc1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nMOS
-xc2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
+xc2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
 xrs rs vss vss sky130_fd_pr__res_high_po w=1 l=14 $ 4.8 kohm sets 20 uA, which settles the mirror gates within about 20 ns of en
 xc3 vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit pMOS mirror
 xc4 vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit pMOS mirror
@@ -58,7 +58,7 @@ xcm_sf vdda cm_g vcm_mix vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=72.5 a
 xcm_sink_i vsink vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the sink's own diode
 xcm_sink_d vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nMOS, keeps the 50 sink gates off the core's vn
 xcm_sink_off vsink en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sink off
-xcm_sink vcm_mix vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=50 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 mA standing current, sinks the precharge overshoot
+xcm_sink vcm_mix vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=50 mult=50 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 mA standing current, sinks the precharge overshoot
 xcm_off cm_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the follower off
 cw_vcm_mix vcm_mix vss 20f
 

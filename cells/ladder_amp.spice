@@ -1,9 +1,21 @@
 * Ladder amplifier
-.subckt ladder_amp inp inn out ibias en vdda vss
+.subckt ladder_amp inp inn out ibias en fast_settle vdda vss
 
 * enable
 xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverter
+
+* boost enable, the whole of fast settle: en and fast_settle high
+* Idling boosts follow the mid error through mirrors that are slow at their idle current, and the
+* pass had to track that drift, so the mids crept by about 1 mV per 100 ns after the release.
+* Cutting them at the start of the fine part instead left the bleed to overshoot the N mid by
+* some 25 mV at ss_cold before the pass came on.
+xbo_p1 boost_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_p2 boost_b fast_settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_n1 boost_b en bo_m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_n2 bo_m1 fast_settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_ip boost boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_in boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic gate
 
 * bias
 * Every pMOS current comes from one short reference diode, so the tail, the shift return and the
@@ -29,7 +41,7 @@ xsh_nn inn_s ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * pMOS pair with its n-wells on the tail, pMOS cascodes and a low-voltage cascoded nMOS mirror.
 * The cascode gate follows the tail through a narrow diode and a resistor, so the pair keeps
 * about 0.1 V of drain headroom wherever the input sits in its window.
-xtail tail bpl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA tail
+xtail tail bpl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA tail
 xtail_floor vdda ibias tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the tail and its n-well above ground when the inputs fall at wake-up, off in operation
 xin_n da inn_s tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low source-gate voltage for the ss_cold window
 xin_p db inp_s tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xin_n
@@ -50,7 +62,7 @@ cw_o o vss 5f
 
 * output stage
 xpass out o vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ sinks 0.3 mA of wake-up charge at ss_cold; a low-threshold pass took o so low at ff_hot that the mid hold failed
-xbleed out bpl vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA standing pull-up, above the worst code imbalance plus the shift current
+xbleed out bpl vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.1 mA standing pull-up, so that the pass stays on at the extreme codes with the boosts off
 xo_off o en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ releases the output while en is low
 xcm out o_c sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF Miller capacitor
 xrz o_c o vss sky130_fd_pr__res_high_po w=1 l=9 $ 3.4 kohm, puts the zero under the output pole for 66 deg with the P ladder at ss_cold
@@ -77,18 +89,22 @@ xmx_k o my vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * Each boost pair is unbalanced, so it idles at a few uA and steers its whole tail only once the
 * mid is some 50 mV off. Its mirror then sources up to 0.8 mA or sinks up to 0.4 mA into the mid,
 * which charges the slice gates through R_B at wake-up. The pairs that lack headroom at a corner
-* simply stay off there.
-xbt_n btn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-up pair
+* simply stay off there. The boosts run only during fast settle; after it their tails are cut and
+* their mirror gates held off, so the mids settle on the pass device alone.
+xbt_n btn ibias btn_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-up pair
+xbt_sw btn_s boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, a few mV at 20 uA
 xbn_s bu inp btn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small side, takes the tail when the mid is low
 xbn_l vdda inn btn vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 times the small side
 xbu_d bu bu vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
 xbu_o out bu vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ 40 times the diode
-xbu_off bu en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the pull-up off
-xbt_n2 btn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-down pair
+xbu_off bu boost vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the pull-up off outside fast settle, within a few ns
+xbt_n2 btn2 ibias btn2_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-down pair
+xbt2_sw btn2_s boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, a few mV at 20 uA
 xbn2_s bdp inn btn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small side, takes the tail when the mid is high
 xbn2_l vdda inp btn2 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 times the small side
 xbdp_d bdp bdp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pair current around
 xbdp_o bdn bdp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the pull-down mirror
 xbd_d bdn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, wide so the pull-down lets go quickly
 xbd_o out bdn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ 20 times the diode, pulls the P mid down from vdda within about 30 ns at ss_cold
+xbd_off bdn boost_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pull-down off outside fast settle
 .ends ladder_amp

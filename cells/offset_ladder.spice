@@ -111,15 +111,15 @@ xrs66 rs65 vss vss sky130_fd_pr__res_high_po w=2.85 l=3.8 $ ladder unit, so the 
 * sink line, 0.3 uA a unit
 * Both lines are driven from the loop in parallel, so each settles within about 60 ns of en. The
 * reference diodes carry 20 uA, twice the DAC total, to charge the unit gates faster.
-xref_n1 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n2 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n3 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n4 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n5 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n6 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n7 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_n8 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xref_sw ref_s en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the DAC source switch at the same current density
+xref_n1 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n2 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n3 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n4 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n5 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n6 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n7 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_n8 nref nref ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xref_sw ref_s en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the DAC source switch at the same current density
 xnref_off nref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sink DACs off
 
 * source line
@@ -127,15 +127,15 @@ xpref_d pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xpref_n1 pref pbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the source diode, short enough to stay saturated at 0.35 V
 xpref_n2 pref pbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the source diode, short enough to stay saturated at 0.35 V
 xpbias_off pbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the turn-around off
-xpref_p1 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p2 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p3 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p4 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p5 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p6 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p7 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_p8 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
-xpref_psw pref_t en_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the DAC source switch at the same current density
+xpref_p1 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p2 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p3 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p4 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p5 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p6 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p7 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_p8 pref pref pref_t vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 64 units, 20 uA in all
+xpref_psw pref_t en_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the DAC source switch at the same current density
 xpref_off pref en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the source DACs off
 
 * code inverters for the sourcing DACs
@@ -163,50 +163,50 @@ xcinv_n14 code_b14 code14 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 * outer-low sink DAC into t1
 xsk0 t1 nref sks0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0, 1 units
 xsk_sw0 sks0 code0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk1 t1 nref sks1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
-xsk_sw1 sks1 code1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk2 t1 nref sks2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
-xsk_sw2 sks2 code2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk3 t1 nref sks3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
-xsk_sw3 sks3 code3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk4 t1 nref sks4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
-xsk_sw4 sks4 code4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk1 t1 nref sks1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
+xsk_sw1 sks1 code1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk2 t1 nref sks2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
+xsk_sw2 sks2 code2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk3 t1 nref sks3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
+xsk_sw3 sks3 code3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk4 t1 nref sks4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
+xsk_sw4 sks4 code4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
 
 * middle sink DAC into t2
 xsk5 t2 nref sks5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0, 1 units
 xsk_sw5 sks5 code5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk6 t2 nref sks6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
-xsk_sw6 sks6 code6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk7 t2 nref sks7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
-xsk_sw7 sks7 code7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk8 t2 nref sks8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
-xsk_sw8 sks8 code8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsk9 t2 nref sks9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
-xsk_sw9 sks9 code9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk6 t2 nref sks6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
+xsk_sw6 sks6 code6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk7 t2 nref sks7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
+xsk_sw7 sks7 code7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk8 t2 nref sks8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
+xsk_sw8 sks8 code8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsk9 t2 nref sks9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
+xsk_sw9 sks9 code9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
 
 * middle source DAC into t3
 xsr5 t3 pref srs5 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0, 1 units
 xsr_sw5 srs5 code_b5 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr6 t3 pref srs6 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
-xsr_sw6 srs6 code_b6 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr7 t3 pref srs7 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
-xsr_sw7 srs7 code_b7 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr8 t3 pref srs8 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
-xsr_sw8 srs8 code_b8 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr9 t3 pref srs9 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
-xsr_sw9 srs9 code_b9 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr6 t3 pref srs6 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
+xsr_sw6 srs6 code_b6 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr7 t3 pref srs7 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
+xsr_sw7 srs7 code_b7 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr8 t3 pref srs8 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
+xsr_sw8 srs8 code_b8 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr9 t3 pref srs9 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
+xsr_sw9 srs9 code_b9 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
 
 * outer-high source DAC into t4
 xsr10 t4 pref srs10 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0, 1 units
 xsr_sw10 srs10 code_b10 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr11 t4 pref srs11 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
-xsr_sw11 srs11 code_b11 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr12 t4 pref srs12 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
-xsr_sw12 srs12 code_b12 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr13 t4 pref srs13 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
-xsr_sw13 srs13 code_b13 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
-xsr14 t4 pref srs14 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
-xsr_sw14 srs14 code_b14 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr11 t4 pref srs11 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1, 2 units
+xsr_sw11 srs11 code_b11 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr12 t4 pref srs12 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2, 4 units
+xsr_sw12 srs12 code_b12 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr13 t4 pref srs13 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3, 8 units
+xsr_sw13 srs13 code_b13 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
+xsr14 t4 pref srs14 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4, 16 units
+xsr_sw14 srs14 code_b14 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, conducts fully at every corner
 
 * resistor string, 625 ohm units
 * The outer segments are four units and each half of the middle segment is one, so equal codes give

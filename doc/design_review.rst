@@ -155,7 +155,10 @@ Review of the first cut
        gates end on their taps through bootstrapped switches, so the bank is at its own balance at the
        release.
      - ``tap_step`` bench (the P taps at the release against the final operating point of the same instance),
-       row ``p_tap_step`` with 30 samples at ss_cold; ``bias_loops`` (replica and bank loops); ``wake_up``
+       row ``p_tap_step`` with 30 samples at ss_cold; ``bias_loops`` (replica and bank loops); ``wake_up``.
+       Not yet met: the fine loop has not converged at the release, 3.5 mV at tt and 10.9 mV at ss_cold without
+       mismatch in the signoff sim runs of 2026-12-20, so the row is on the pending list with its attempts in
+       ``doc/failures/p-tap-step-convergence.md``
    * - FC-2
      - The 24 pF of the mixer drained through R_mix alone after the release, with a 66 ns time constant, so a
        few mV of release step showed as drift in the last 100 ns of the wake-up run.
@@ -176,7 +179,8 @@ Review of the first cut
        names.
      - Serious
      - A telescopic stage with a level-shifted pMOS pair, pMOS cascodes and a cascoded nMOS mirror drives the
-       pass device, with the pull-up and slew boost around it.
+       pass device, with the pull-up and slew boost around it. The boosts run only during fast
+       settle, so that their idle currents no longer drag the mids after the release.
      - ``bias_loops`` (N and P ladder loops), ``ladder_taps`` (``ladder_mid_hold``)
    * - FC-5
      - The DAC unit current came from the constant-gm reference, so the step followed 1/(mu R) and was 9.4 mV
@@ -184,8 +188,8 @@ Review of the first cut
      - Serious
      - A loop inside offset_ladder forces a flat gate-source voltage across 66 of the string's own units and
        feeds both DAC lines from it.
-     - ``ladder_taps`` (``ladder_tap_step`` at every corner, and under mismatch), ``bias_loops`` (unit
-       current loops)
+     - ``ladder_taps`` (``ladder_tap_step`` at every corner, 12.2 to 12.7 mV in the signoff sim runs of
+       2026-12-20, and under mismatch), ``bias_loops`` (unit current loops)
    * - FC-6
      - Stray output files at the repository root.
      - Minor

@@ -1,0 +1,9 @@
+# P taps step at the fast-settle release
+
+The row p_tap_step asks that the P taps move by at most 2.5 mV between the fast-settle release and the final operating point of the same instance, in each of 30 mismatch samples at ss_cold. It is not met. Each attempt below was run with the tap_step bench on the schematic (the bank extracted where noted in the README), without mismatch unless said.
+
+1. First cut: the replica slice alone set vbp_ref during fast settle and the 30 nA pair took over at the release. The step was about 13 mV in the worst of 30 samples at ss_cold, the difference between the replica and the bank.
+2. Coarse and fine parts: the replica sets vbp_ref in the coarse part, then gate_settle holds x through about 0.5 kohm and a pair on x_sense closes the loop around the bank itself. In the CI run of 2026-12-20 before this round the step was 11.5 to 39.6 mV over the 30 samples at ss_cold, and 6.2 mV at tt without mismatch.
+3. This round: the P ladder mid is pulled down harder at wake-up, the fine loop has its zero under its crossover (66 deg or more at every corner), and the slew boosts stop at the release. The step is 3.5 mV at tt and 10.9 mV at ss_cold without mismatch (signoff sim runs of 2026-12-20). Starting the fine part at 105 ns or 120 ns instead of 90 ns gave 12.4 and 9.1 mV at ss_cold and 6.2 and 7.0 mV at tt.
+
+What limits it: at ss_cold the P mid reaches its reference only at about 120 ns, so x falls some 250 mV below vmid early in the fine part, the fine loop integrates that excursion, and with its 1.6 MHz crossover (a time constant near 100 ns) it has not unwound it by the release at 190 ns. The coarse replica is itself some 9 mV of vbp_ref away from the bank's final value at ss_cold, because the N mid is still 10 to 20 mV off at 90 ns. A faster fine loop costs phase margin against the bias-loop row, and a longer fast settle costs wake-up time. Closing the row needs the ladders settled before the fine part, for instance mids that start at a stored level rather than at the rails.
