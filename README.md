@@ -13,56 +13,81 @@ slices clip one after another and the 1.8 V supply no longer caps the input rang
 ```
  rf_in ─[board: C_ext, coil Q=10, pad]─ C_dc ─ X ─┬─ slice 1..4 ─ out1..4 ─ C_ac ─ sampling mixer ─ bb_gm ×2 ─ out_ip/in/qp/qn
                  (off chip)                       │   gates via C_c, R_B                 + recombiner (0.25 V)
- code_n, code_p ─ offset_ladder N/P + ladder_amp ─ vbn1..4, vbp1..4 ─ R_B ∥ fast-settle ─ slice gates
+ code_n, code_p ─ offset_ladder N/P + ladder_amp ─ vbn1..4, vbp1..4 ─ R_B ∥ gate_settle ─ slice gates
  X (low-passed) ─ slice common-mode loop ─ P-ladder reference;   bias_gen ─ currents, vbn_ref, vcm_mix
- clk_2lo ─ lo_gen (gated buffer, CML ÷2, 25 % phases, ÷16) ─ phases, clk_seq ─ wake_sequencer ─ fast_settle, lo_en, ready
+ clk_2lo ─ lo_gen (gated buffer, CML ÷2, 25 % phases, ÷16) ─ phases, clk_seq ─ wake_sequencer ─ fast_settle, fine_settle, lo_en, ready
 ```
+
+The slice bank (the four slices with their gate capacitors, bias resistors, C_dc and the shunt capacitor at
+X) is drawn in Magic from the kit's device generators by `layout/slice_bank.tcl`. The other blocks are
+schematic netlists.
+
+![Drawn slice bank](doc/slice_bank_layout.png)
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/swath_front.toml` in the CI run of 2026-12-20
-on a clean clone, on the schematic netlists (no block is drawn yet), at the corner that heads its column, with
-the ladders at their nominal code. The worst value of the corner is given. A dash means that the row runs
-only at other corners, or that its bench gives no value yet.
+Every figure below comes from one run, `make test` in the CI run of 2026-12-20 on a clean clone of commit
+ada1235, at the corner that heads its column and with the ladders at their nominal code. The worst value of
+the corner is given. The Netlist column says whether the slice bank was simulated from its capacitance-only
+extraction (extracted bank) or every block from its schematic. A dash means that the row runs only at other
+corners, or that its bench gives no value there.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, 5 MHz IF (dB) | ≥ 14 at tt, ≥ 10 | 21.7 | 22.9 | 22.5 | 19.4 | met |
-| Active power (mW) | ≤ 25 at tt | 17.8 | – | – | – | met |
-| Slice gain spread, 30 mismatch samples (dB) | ≤ 1.5 | – | 1.38 | – | – | met |
-| Noise figure, match and slice bank, .noise estimate (dB) | ≤ 5 | 4.14 | 3.53 | 4.84 | 4.65 | met |
-| Wake-up (ns) | ≤ 250 | 193 | – | – | – | met at tt, no value yet at the other corners |
-| Power-down current (uA) | ≤ 20 | 1.17 | 1.06 | 1.07 | 6.77 | met |
-| Bias loop phase margin, lowest of seven loops (deg) | ≥ 60 | 66.2 | 67.0 | 66.1 | 67.5 | met |
-| Slice bank loop phase margin (deg) | ≥ 45 | 88.5 | 83.1 | 82.2 | 89.9 | met |
-| Bias start-up (ns) | ≤ 100 | 6.8 | 10.6 | 10.5 | 5.3 | met |
-| Sequencer reset test, unknown outputs | 0 | 0 | – | – | – | met |
-| Q lead over I at the outputs (deg) | 80 to 100 | 89.8 | 91.9 | 96.3 | 90.0 | met |
-| Ladder tap step at the nominal code (mV) | 10 to 15 | 12.65 | 9.38 | 13.68 | 16.08 | missed |
-| Ladder step against code, worst departure (%) | ≤ 5 | 2.6 | 4.2 | 2.4 | 3.7 | met |
-| Ladder mid node at extreme unequal codes (mV) | ≤ 2 | 0.52 | 0.55 | 0.84 | 1.20 | met |
-| Slice gate against its tap after 100 ns of fast settle (mV) | ≤ 2 | 1.69 | 2.28 | 2.03 | 2.52 | missed |
-| Divide-by-two ratio at 2.2 GHz | 1.999 to 2.001 | 2.000 | 2.000 | 2.000 | 2.000 | met |
-| Divider I lead over Q at 2.2 GHz (deg) | 80 to 100 | 89.9 | 95.6 | 88.6 | 88.2 | met |
-| Transconductor V_SD - V_ov at the -20 dBm crest (mV) | ≥ 0 | 134 | 136 | 103 | 43 | met |
-| Smallest gap between LO phases (ps) | ≥ 0 | 35.6 | 61.8 | 70.6 | 26.9 | met |
-| Mixer switch overdrive at the -20 dBm peak (mV) | ≥ 200 | 518 | 264 | 348 | 761 | met |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, -40 dBm, 5 MHz IF (dB) | ≥ 14 at tt, ≥ 10 | 21.24 | 22.26 | 21.85 | 19.15 | extracted bank | met |
+| Active power (mW) | ≤ 25 at tt | 17.46 | – | – | – | extracted bank | met |
+| Slice gain spread, 30 mismatch samples (dB) | ≤ 1.5 | – | 1.38 | – | – | extracted bank | met |
+| Noise figure, match and slice bank, .noise estimate (dB) | ≤ 5 | 3.40 | 2.82 | 3.97 | 3.90 | extracted bank | met |
+| Wake-up (ns) | ≤ 250 | 204.6 | – | – | 207.3 | extracted bank | no value at ss_cold and ss_hot |
+| Power-down current (uA) | ≤ 20 | 1.17 | 1.06 | 1.07 | 8.31 | extracted bank | met |
+| Bias loop phase margin, lowest of the loops (deg) | ≥ 60 | 67.8 | 67.0 | 69.9 | 66.3 | extracted bank | met |
+| Slice bank loop phase margin (deg) | ≥ 45 | 89.8 | 89.6 | 87.8 | 90.1 | extracted bank | met |
+| Bias start-up (ns) | ≤ 100 | 6.4 | 10.1 | 9.9 | 4.8 | schematic, no bank | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | – | – | – | RTL | met |
+| Q lead over I at the outputs (deg) | 80 to 100 | 89.7 | 92.4 | 97.0 | 90.3 | extracted bank | met |
+| Ladder tap step at the nominal code (mV) | 10 to 15 | 12.33 | 12.30 | 12.21 | 12.72 | extracted bank | met |
+| Ladder tap step, 30 mismatch samples (mV) | 10 to 15 | – | 10.58 to 13.58 | – | – | extracted bank | met |
+| Ladder step against code, worst departure (%) | ≤ 5 | 1.94 | 3.97 | 1.42 | 2.60 | extracted bank | met |
+| Ladder step against code, 30 mismatch samples (%) | ≤ 5 | – | up to 21.6 | – | – | extracted bank | missed in 22 samples |
+| Ladder mid node at extreme unequal codes (mV) | ≤ 2 | 0.17 | 0.26 | 0.18 | 0.40 | extracted bank | met |
+| Slice gate against its tap after 100 ns of fast settle (mV) | ≤ 2 | 0.93 | 3.34 | 4.35 | 1.63 | extracted bank | missed at ss_cold and ss_hot |
+| P tap step at the fast-settle release, 30 mismatch samples (mV) | ≤ 2.5 | – | 4.9 to 41.1 | – | – | extracted bank | missed |
+| Slice gate against its tap at the release, 30 mismatch samples (mV) | ≤ 2 | – | 2.1 to 5.5 | – | – | extracted bank | missed |
+| Divide-by-two ratio at 2.2 GHz | 1.999 to 2.001 | 2.000 | 2.000 | 2.000 | 2.000 | schematic, no bank | met |
+| Divider I lead over Q at 2.2 GHz (deg) | 80 to 100 | 89.9 | 95.6 | 88.6 | 88.2 | schematic, no bank | met |
+| Divider I lead over Q, 30 mismatch samples (deg) | 80 to 100 | – | 92.4 to 97.3 | – | – | schematic, no bank | met |
+| Transconductor V_SD - V_ov at the -20 dBm crest (mV) | ≥ 0 | 112 | 154 | 36 | 86 | schematic, no bank | met |
+| The same at fast process, 85 C and 1.62 V (mV) | ≥ 0 | – | – | – | -35 | schematic, no bank | missed with the table's crest |
+| Smallest gap between LO phases (ps) | ≥ 0 | 35.6 | 61.8 | 70.6 | 26.9 | schematic, no bank | met |
+| Mixer switch overdrive at the -20 dBm peak (mV) | ≥ 200 | 509 | 277 | 278 | 737 | schematic, no bank | met |
+| Slice bank gain from rf_in into its mixer load (dB) | ≥ 14 | 17.10 | 17.31 | 16.78 | 16.21 | extracted bank | met |
 
-The wake-up script gives no value while a slice gate lies outside its 5 mV band at the first LO pulse, or
-while a common mode or tap still drifts by more than 0.5 mV over the last 100 ns. At tt the LO started 172 ns
-after en and every bias and common mode was inside its band by 193 ns. At ss_cold the P-ladder gates were
-still outside their band at the first LO pulse (175 ns), and at ss_hot and ff_hot the baseband common modes
-drifted by 0.63 and 1.09 mV over the last 100 ns. The compression point, IIP3 and model agreement need the
-real-number model, and the sequencer's slack and routing need its flow run, none of which is built yet.
+The noise figure is the .noise estimate of the match and the slice bank into the mixer's load. At ss_hot,
+the worst corner, the largest contributors to the output noise at 915 MHz are the 50 ohm source (45.2 % of the output noise), the slice transistors (25.6 %), the slice bank resistors (16.9 %), the board match (9.6 %), the ladders (1.3 %) and the mixer (0.9 %).
 
-Every row that is missed or not built yet is on the pending list (`signoff/pending`) with its reason.
+Rows that are missed or not built yet are on the pending list (`signoff/pending`) with their reasons and the
+records of the attempts. In short, the wake-up gives 204.6 ns at tt and 207.3 ns at ff_hot, but at ss_cold and ss_hot the slice
+gates are still 10 to 20 mV from their final values at the first LO pulse, because the ladder taps settle only by
+about 280 ns there. The P taps still step by 4.9 to 41 mV at the fast-settle release under mismatch at ss_cold, the
+gates are 3.3 to 4.4 mV from their taps after 100 ns of fast settle at the slow corners, and the code
+linearity of the ladders misses under mismatch. The transconductor's headroom row at fast process and
+1.62 V misses with the crest that its bench takes from its table, while a hand run with the crest measured
+there gives 90 mV of margin. The compression point, IIP3 and model agreement need the real-number
+model, and the sequencer's slack and routing need its flow run, none of which is built yet.
+
+The slice bank alone (`signoff/slice_bank.toml`) passes DRC in KLayout and Magic, LVS in netgen and its gain
+row (16.21 dB at the worst corner, ff_hot) on the extraction at the four corners, in the same CI run.
+
+The crossed corners that the operating ranges allow (slow and cold, fast and hot at 1.62 V, passives
+against transistors) were run once outside CI. `doc/crossed_corners.md` records the runs and what failed.
 
 ## Tools
 
-You need the machine's EDA set: ngspice, Yosys with read_slang, Icarus Verilog, the SKY130 kit under
-`$PDK_ROOT` (default `/opt/pdk`), Python 3 with venv, and `signoff`, the sign-off command that judges the
-project's benches against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA set: ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog,
+the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with venv, and `signoff`, the sign-off
+command that judges the project's benches, layout and faults against the specification's limits. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 The measurement scripts use numpy and scipy, and the tests use pytest. The Makefile installs them into
 `build/venv` from `requirements.txt`.
@@ -75,14 +100,15 @@ Run the unit at typical and print its conversion gain, power and I/Q phase:
 make typical
 ```
 
-Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest, the slice bank's layout, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
 ```
 
 Both commands do their own set-up on a fresh machine of this kind. `make bench BENCH=noise CORNER=ss_hot`
-runs one bench at one corner while you work.
+runs one bench at one corner while you work, `make layout` draws the slice bank into
+`build/layout/slice_bank.gds`, and `make layout-plot` redraws the picture above from it.
 
 ## Pins
 
@@ -96,23 +122,39 @@ runs one bench at one corner while you work.
 | ready | out | High once the wake-up sequence is complete |
 | vdda, vddd, vss | supply | Analog and LO supplies (both 1.62 to 1.98 V), ground |
 
+## Planted faults
+
+Two deliberate bugs, each a patch that `signoff` applies to a copy of the project, show that the checks can
+fail. Nothing in the product switches them on.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `tests/faults/dac_bit_weight.patch` | bit 3 of an offset-ladder DAC drawn with four units instead of eight | ladder code linearity (`signoff/swath_front.toml`) |
+| `tests/faults/gate_bias_via_missing.patch` | the via that lands each nMOS gate bias resistor on its gate left out of the layout script | LVS of the slice bank (`signoff/slice_bank.toml`) |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One leaf block a file: slice_bank, offset_ladder, ladder_amp, bias_gen, sampling_mixer, lo_gen, bb_gm |
+| `cells/` | One leaf block a file: slice_bank, gate_settle, offset_ladder, ladder_amp, bias_gen, sampling_mixer, lo_gen, bb_gm |
 | `top/` | rx_unit (every analog block) and swath_front (rx_unit and the sequencer), which the benches include |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `flow/` | Yosys synthesis of the sequencer to sky130_fd_sc_hd |
-| `benches/` | ngspice benches, with the board model, nominal codes and unit sources in `benches/include/` |
+| `layout/` | The slice bank's Magic script and the script that plots it |
+| `benches/` | ngspice benches, with the board model, nominal codes, unit sources and the shared front in `benches/include/` |
 | `scripts/` | Raw-file reading and the measurements, and the gate-netlist to SPICE conversion |
-| `tests/` | pytest cases and the sequencer's Icarus reset test; `tests/cases/` writes their inputs |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table and the notes on design failures |
-| `model/`, `layout/` | Empty until the real-number model and the drawn slice bank are built |
+| `tests/` | pytest cases, the sequencer's Icarus reset test and the planted faults |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `doc/` | The design review tables, the crossed corners, the notes on design failures and records of single runs |
+| `model/` | Empty until the real-number model is built |
 
 ## Continuous integration
 
 `.ci/run` installs the system packages it needs, checks for the machine's tools and runs `make test`.
-The whole CI run, from a clean clone with an empty HOME, took 1582 s (about 26 minutes) on the 8-core
-machine on 2026-12-20. The signoff run alone took 1551 s of that.
+The whole CI run, with both planted faults, from a clean clone with an empty HOME, took 2324 s (about 39 minutes) on the 8-core
+machine on 2026-12-20, so it misses the 30 minutes that it should stay under. The signoff run of the unit
+alone took 2225 s of that. Four wake-up runs of about 25 minutes of a core each, four conversion-gain runs of
+about 13 minutes each and three sets of 30 mismatch samples take some 290 core-minutes in all, more than 8
+cores give in 30 minutes, and the slice gain spread, the P tap step and the ladder and divider mismatch
+rows each need their samples. A coarser print step, a looser truncation tolerance and the gear
+method did not shorten the wake-up run.
