@@ -19,21 +19,14 @@ proc mcon {x1 y1 x2 y2} {
     grown li $x1 $y1 $x2 $y2 0.08
     grown m1 $x1 $y1 $x2 $y2 0.06
 }
-proc via1 {x1 y1 x2 y2} {
-    rect via1 $x1 $y1 $x2 $y2
-    grown m1 $x1 $y1 $x2 $y2 0.05
-    grown m2 $x1 $y1 $x2 $y2 0.05
+proc cut {layer below above x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    grown $below $x1 $y1 $x2 $y2 0.05
+    grown $above $x1 $y1 $x2 $y2 0.05
 }
-proc via2 {x1 y1 x2 y2} {
-    rect via2 $x1 $y1 $x2 $y2
-    grown m2 $x1 $y1 $x2 $y2 0.05
-    grown m3 $x1 $y1 $x2 $y2 0.05
-}
-proc via3 {x1 y1 x2 y2} {
-    rect via3 $x1 $y1 $x2 $y2
-    grown m3 $x1 $y1 $x2 $y2 0.05
-    grown m4 $x1 $y1 $x2 $y2 0.05
-}
+proc via1 {x1 y1 x2 y2} { cut via1 m1 m2 $x1 $y1 $x2 $y2 }
+proc via2 {x1 y1 x2 y2} { cut via2 m2 m3 $x1 $y1 $x2 $y2 }
+proc via3 {x1 y1 x2 y2} { cut via3 m3 m4 $x1 $y1 $x2 $y2 }
 proc via4 {x1 y1 x2 y2} {
     rect via4 $x1 $y1 $x2 $y2
     grown m5 $x1 $y1 $x2 $y2 0.21

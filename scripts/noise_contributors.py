@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Largest noise contributors from the noise bench's raw file"""
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -78,10 +76,7 @@ def contributors(plot, tolerance=0.01):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file (default: noise.raw in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = Path(arguments.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise.raw")
+    path = spice_raw.raw_argument(__doc__, "noise.raw", argv)
 
     print(f"reading {path}", file=sys.stderr)
     try:

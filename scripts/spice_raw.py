@@ -1,5 +1,7 @@
 """ngspice raw file reader"""
 
+import argparse
+import os
 from pathlib import Path
 
 import numpy as np
@@ -103,3 +105,11 @@ def trace(plot, name, path="raw file"):
     if key not in plot:
         raise RawError(f"{path}: has no vector {name} (it has {', '.join(sorted(plot))})")
     return plot[key].real
+
+
+def raw_argument(description, name, argv=None):
+    """The raw file named on a post script's command line, or NAME in $SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("raw", nargs="?", help=f"raw file (default: {name} in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    return Path(arguments.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / name)

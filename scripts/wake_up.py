@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Wake-up time from the wake_up bench's raw file"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -118,10 +116,7 @@ def wake_up(plot, band=5e-3, drift_limit=0.5e-3, least_run=400e-9, path="raw fil
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file (default: wake_up.raw in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = Path(arguments.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_up.raw")
+    path = spice_raw.raw_argument(__doc__, "wake_up.raw", argv)
 
     print(f"reading {path}", file=sys.stderr)
     try:

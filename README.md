@@ -68,11 +68,11 @@ the worst corner, the largest contributors to the output noise at 915 MHz are th
 Rows that are missed or not built yet are on the pending list (`signoff/pending`) with their reasons and the
 records of the attempts. In short, the wake-up gives 204.6 ns at tt and 207.3 ns at ff_hot, but at ss_cold and ss_hot the slice
 gates are still 10 to 20 mV from their final values at the first LO pulse, because the ladder taps settle only by
-about 280 ns there. The P taps still step by 4.9 to 41 mV at the fast-settle release under mismatch at ss_cold, the
+about 280 ns there (wake-up runs of the same design with `signoff sim`, 2026-12-20). The P taps still step by 4.9 to 41 mV at the fast-settle release under mismatch at ss_cold, the
 gates are 3.3 to 4.4 mV from their taps after 100 ns of fast settle at the slow corners, and the code
 linearity of the ladders misses under mismatch. The transconductor's headroom row at fast process and
 1.62 V misses with the crest that its bench takes from its table, while a hand run with the crest measured
-there gives 90 mV of margin. The compression point, IIP3 and model agreement need the real-number
+there gives 90 mV of margin (crossed-corner runs of 2026-12-20). The compression point, IIP3 and model agreement need the real-number
 model, and the sequencer's slack and routing need its flow run, none of which is built yet.
 
 The slice bank alone (`signoff/slice_bank.toml`) passes DRC in KLayout and Magic, LVS in netgen and its gain

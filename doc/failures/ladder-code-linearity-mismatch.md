@@ -7,3 +7,5 @@ In seed 20 the outer-high step of the N ladder at the nominal code is 10.9 % of 
 Drawing every unit as its own instance makes the netlist about three times larger. bias_loops then took 364 s at tt instead of 66 s, and a ladder_taps sample about 75 s. One partial run of that netlist, with a longer source-line turn-around that had raised the nominal code error at ss_cold to 5.9 %, still missed the row (up to 21.7 %), so it was dropped and not run further. The row stays unmet. Closing it needs larger units or a calibrated ratio of the two lines, and a netlist that draws the units apart.
 
 The mid error is not judged under mismatch, but it reaches 22 mV (seed 19) at ss_cold. Its source is the mismatch of the two 10 uA level-shift sinks across the 40 kohm shift resistors. Longer sinks (8 um by 4 um) were tried and left the P loop at ss_cold without drain headroom (nominal mid error 1.39 mV, loop crossover 3.6 MHz), so they were not kept.
+
+A third attempt gave every parallel device its unit count as mult as well as m (for example m=16 mult=16). The kit's mismatch term divides by the square root of l, w and mult, so a device drawn as m copies of one unit now averages their mismatch instead of carrying one unit's mismatch m times. In the run of 2026-12-20 at ss_cold, 22 of 30 samples still exceeded 5 %, from 1.1 % to 21.6 %, so the units themselves are not the main source. The error follows the ratio of the sourcing and sinking lines, which the next attempt must make larger or match by design.
