@@ -34,12 +34,13 @@ vbl_rp_probe bl_vresp bl_sensep dc 0 ac 0
 ibl_rp_probe 0 bl_vresp dc 0 ac 0
 
 * N ladder loop, broken at the amplifier output
-xbl_ampn bl_vbn_ref bl_midn bl_ln_drive bl_ib_ampn bl_en bl_fs bl_vdda 0 ladder_amp
+* With fast_settle high both amplifiers run their boosts, and the P amplifier its second tail.
+xbl_ampn bl_vbn_ref bl_midn bl_ln_drive bl_ib_ampn bl_en bl_fs 0 bl_vdda 0 ladder_amp
 vbl_ln_probe bl_ln_drive bl_midn dc 0 ac 0
 ibl_ln_probe 0 bl_ln_drive dc 0 ac 0
 
 * P ladder loop, broken at the amplifier output
-xbl_ampp bl_cm_load bl_midp bl_lp_drive bl_ib_ampp bl_en bl_fs bl_vdda 0 ladder_amp
+xbl_ampp bl_cm_load bl_midp bl_lp_drive bl_ib_ampp bl_en bl_fs bl_vdda bl_vdda 0 ladder_amp
 vbl_lp_probe bl_lp_drive bl_midp dc 0 ac 0
 ibl_lp_probe 0 bl_lp_drive dc 0 ac 0
 

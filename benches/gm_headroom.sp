@@ -2,8 +2,13 @@
 .param fif=5e6
 
 * Differential crest at the hold nodes for a -20 dBm input, from the unit's conversion-gain deck run
-* at -20 dBm at each corner (hold-node difference, raw peak over 100 to 300 ns, rounded up to 10 mV)
-.param peak_tt=480m peak_ss_cold=560m peak_ss_hot=550m peak_ff_hot=390m
+* at -20 dBm at each corner (hold-node difference, raw peak over 100 to 300 ns, rounded up to 10 mV).
+* peak_ff_low is fast process at 85 C and 1.62 V, from the crossed-corner run of 2026-12-20.
+.param peak_tt=480m peak_ss_cold=560m peak_ss_hot=550m peak_ff_hot=390m peak_ff_low=370m
+
+* The crest is picked by the corner's supply, temperature and process; the kit's corner files set
+* the nMOS threshold shift sw_vth0_sky130_fd_pr__nfet_01v8 below zero only at fast process.
+.param fast_process={sw_vth0_sky130_fd_pr__nfet_01v8 < 0 ? 1 : 0}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -23,9 +28,9 @@ xampp ib_ampp ib_ampp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xgmq ib_gmq ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Drive the inputs differentially about vcm_mix, less the 7.5 mV by which the running LO holds the
-* hold nodes below it at ff_hot. The crest is picked by the corner's supply and temperature.
-binp src_p vcm_mix v = -7.5m + 0.5*(vdd > 1.9 ? peak_ff_hot : (vdd < 1.7 ? (temper < 0 ? peak_ss_cold : peak_ss_hot) : peak_tt))*sin(2*pi*fif*time)
-binn src_n vcm_mix v = -7.5m - 0.5*(vdd > 1.9 ? peak_ff_hot : (vdd < 1.7 ? (temper < 0 ? peak_ss_cold : peak_ss_hot) : peak_tt))*sin(2*pi*fif*time)
+* hold nodes below it at ff_hot.
+binp src_p vcm_mix v = -7.5m + 0.5*(vdd > 1.9 ? peak_ff_hot : (vdd < 1.7 ? (temper < 0 ? peak_ss_cold : (fast_process > 0.5 ? peak_ff_low : peak_ss_hot)) : peak_tt))*sin(2*pi*fif*time)
+binn src_n vcm_mix v = -7.5m - 0.5*(vdd > 1.9 ? peak_ff_hot : (vdd < 1.7 ? (temper < 0 ? peak_ss_cold : (fast_process > 0.5 ? peak_ff_low : peak_ss_hot)) : peak_tt))*sin(2*pi*fif*time)
 rinp src_p inp 100
 rinn src_n inn 100
 * stand-in for the mixer hold capacitance

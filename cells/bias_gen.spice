@@ -119,7 +119,7 @@ xbk_in en_bank bank_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * output stands in for the bank without passing through the P ladder amplifier. It is 1/8 of a
 * slice with the slice's own finger width, because narrow devices sit in another threshold bin.
 xsr_n sr vbn_ref sr_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one slice finger
-xsr_p sr replica_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36 $ two slice fingers, 4 % narrow so that the replica matches the loaded bank within 2 mV at every corner
+xsr_p sr replica_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9.1 l=0.15 nf=2 ad=2.639 as=2.639 pd=19.36 ps=19.36 $ two slice fingers, 9 % narrow so that vbp_ref ends the coarse part within 3 mV of its final value at every corner
 xsr_sw sr_s en_rep vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ rail switch, a few mV at 0.15 mA
 cw_sr sr vss 5f
 

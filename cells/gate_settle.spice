@@ -95,20 +95,21 @@ xf6 fa en_coarse vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 
 * cascodes
 xfc1 fa ncas fd1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small, only sets the input drain
-xfc2 gn ncas_on fd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xfc1, little drain area on the gate
+xfc2 gn ncas fd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xfc1, little drain area on the gate
 xfc3 fa pcas fp3 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small, only sets the mirror drain
 xfc4 gn pcas_on fp4 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xfc3, little drain area on the gate
 
 * output release
-* The gate-side cascodes let go of the gate when the coarse part ends.
-xncas_onp ncas en_coarse_b ncas_on vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a high bias, logic size
-xncas_onn ncas_on en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+* The gate-side pMOS cascode lets go of the gate when the coarse part ends. The nMOS cascodes take
+* ncas directly, which is pulled to ground then. A pMOS pass for that 0.9 V bias, tried first, had
+* under 0.1 V of gate drive at ss_cold and turned the cascode on only some 80 ns after en.
 xpcas_onn pcas en_coarse pcas_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a low bias, logic size
 xpcas_onp pcas_on en_coarse vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
 
 * cascode bias
 xncas_d ncas ncas fs_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, puts the input drains about 0.2 V above fs_tail
 xncas_i ncas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the pcas current, starts with the tail
+xncas_off ncas en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns both nMOS cascodes off after the coarse part
 xncas_c vss ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, so switching the cascode gates moves ncas little
 xpcas_d pcas pcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets pcas well below fa
 xpcas_i pcas tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/20 of the tail
@@ -129,13 +130,13 @@ xq6 qa en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 xqc1 qa pcasq qd1 qs_tail sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ only sets the input drain
 xqc2 gp pcasq_on qd2 qs_tail sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xqc1, little drain area on the gate
 xqc3 qa ncasq qn3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ only sets the mirror drain
-xqc4 gp ncasq_on qn4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xqc3, little drain area on the gate
+xqc4 gp ncasq qn4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xqc3, little drain area on the gate
 
 * pMOS follower release
+* As on the nMOS follower, the nMOS cascodes take ncasq directly, since a pMOS pass left the
+* gate-side one off for the whole coarse part at ss_cold.
 xpcasq_onn pcasq en_coarse pcasq_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a low bias, logic size
 xpcasq_onp pcasq_on en_coarse vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xncasq_onp ncasq en_coarse_b ncasq_on vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a high bias, logic size
-xncasq_onn ncasq_on en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
 
 * pMOS follower cascode bias
 xpcasq_d pcasq pcasq qs_tail qs_tail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, puts the input drains about 0.2 V under qs_tail
@@ -143,6 +144,7 @@ xpcasq_i pcasq ncasq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 xpcasq_c qs_tail pcasq qs_tail qs_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, so switching the cascode gates moves pcasq little
 xncasq_d ncasq ncasq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets ncasq well above qa
 xncasq_i ncasq ptail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/40 of the tail
+xncasq_off ncasq en_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns both nMOS cascodes off after the coarse part
 xncasq_c vss ncasq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, so switching the cascode gates moves ncasq little
 .ends gate_settle_slice
 

@@ -1,5 +1,5 @@
 * Ladder amplifier
-.subckt ladder_amp inp inn out ibias en fast_settle vdda vss
+.subckt ladder_amp inp inn out ibias en fast_settle wide_tail vdda vss
 
 * enable
 xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter
@@ -43,6 +43,18 @@ xsh_nn inn_s ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * about 0.1 V of drain headroom wherever the input sits in its window.
 xtail tail bpl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA tail
 xtail_floor vdda ibias tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the tail and its n-well above ground when the inputs fall at wake-up, off in operation
+* second tail, strapped in on the P ladder during fast settle
+* At ss_cold the first tail sits in triode at about 22 uA, and the pass gate then rises too slowly
+* to bring the P mid down from vdda before the fine part of fast settle. The second tail doubles the
+* stage's current while the boosts run. It is off in operation, where its current left the nMOS
+* mirror in triode at ss_hot and moved the P mid by 2.5 mV. The N ladder leaves it out, because
+* there the faster stage overshot the mid by some 70 mV at wake-up.
+xwt_p1 wide_b boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xwt_p2 wide_b wide_tail vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xwt_n1 wide_b boost wt_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xwt_n2 wt_m wide_tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xwt_sw tail2_s wide_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, a few mV at 40 uA
+xtail2 tail bpl tail2_s vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA, matches xtail
 xin_n da inn_s tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low source-gate voltage for the ss_cold window
 xin_p db inp_s tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xin_n
 xpc_a ma pcas da da sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, n-well on its source
@@ -65,7 +77,7 @@ xpass out o vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.
 xbleed out bpl vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.1 mA standing pull-up, so that the pass stays on at the extreme codes with the boosts off
 xo_off o en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ releases the output while en is low
 xcm out o_c sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF Miller capacitor
-xrz o_c o vss sky130_fd_pr__res_high_po w=1 l=9 $ 3.4 kohm, puts the zero under the output pole for 66 deg with the P ladder at ss_cold
+xrz o_c o vss sky130_fd_pr__res_high_po w=1 l=14 $ 5 kohm, the zero for 60 deg on the P ladder at ff_hot with the second tail in, 3.4 kohm gave 57 deg there
 cw_out out vss 10f
 
 * pass gate clamps

@@ -156,9 +156,10 @@ Review of the first cut
        release.
      - ``tap_step`` bench (the P taps at the release against the final operating point of the same instance),
        row ``p_tap_step`` with 30 samples at ss_cold; ``bias_loops`` (replica and bank loops); ``wake_up``.
-       Not yet met: the fine loop has not converged at the release, 3.5 mV at tt and 10.9 mV at ss_cold without
-       mismatch in the signoff sim runs of 2026-12-20, so the row is on the pending list with its attempts in
-       ``doc/failures/p-tap-step-convergence.md``
+       Not yet met: once the gate followers' cascodes and the replica width were mended the step is 6.3 mV at
+       ss_cold without mismatch and 3.3 to 33.9 mV over the 30 samples (10.9 mV and 4.9 to 41.1 mV before,
+       signoff sim runs of 2026-12-20), because the fine loop has not converged at the release. The row is on
+       the pending list with its attempts in ``doc/failures/p-tap-step-convergence.md``
    * - FC-2
      - The 24 pF of the mixer drained through R_mix alone after the release, with a 66 ns time constant, so a
        few mV of release step showed as drift in the last 100 ns of the wake-up run.
@@ -179,8 +180,8 @@ Review of the first cut
        names.
      - Serious
      - A telescopic stage with a level-shifted pMOS pair, pMOS cascodes and a cascoded nMOS mirror drives the
-       pass device, with the pull-up and slew boost around it. The boosts run only during fast
-       settle, so that their idle currents no longer drag the mids after the release.
+       pass device, with the pull-up and slew boost around it. The boosts and, on the P ladder, a
+       second tail run only during fast settle, so that neither drags the mids after the release.
      - ``bias_loops`` (N and P ladder loops), ``ladder_taps`` (``ladder_mid_hold``)
    * - FC-5
      - The DAC unit current came from the constant-gm reference, so the step followed 1/(mu R) and was 9.4 mV

@@ -37,6 +37,6 @@ Two benches missed at a crossing.
 
 fast_settle missed its 2 mV at ss_cold_rlow (9.8 mV), ff_hot_low and ff_hot_rhigh. The row already misses at the locked ss_cold corner (3.3 mV) for the same reason, a P ladder mid that reaches its reference late in the fast-settle window, and it stays on the pending list. At ss_cold_rlow the resistors sit at their low corner against slow transistors and the error is larger still. That run was not analysed further.
 
-gm_headroom gave -35 mV at ff_hot_low, where the transconductor's input pair leaves saturation at the crest. The bench takes its crest from a table keyed on supply and temperature, so at ff_hot_low it drove the 550 mV crest of ss_hot. A conversion-gain run at -20 dBm at ff_hot_low (2026-12-20) gave a crest of 360 mV at the hold nodes. A copy of the gm_headroom deck with that crest rounded up to 370 mV, run by hand at ff_hot_low, gave a margin of 90 mV, so the transconductor keeps saturation at the real crest there. The committed bench cannot yet take a crest other than its table's. The case is kept as the row gm_headroom_fast_low_supply (corner ff_hot at 1.62 V), which fails with the table's crest and is on the pending list. The transconductor was not changed.
+gm_headroom gave -35 mV at ff_hot_low, where the transconductor's input pair leaves saturation at the crest. The bench then took its crest from a table keyed on supply and temperature only, so at ff_hot_low it drove the 550 mV crest of ss_hot. A conversion-gain run at -20 dBm at ff_hot_low (2026-12-20) gave a crest of 360 mV at the hold nodes. The bench's table now has a fast-process entry at the low supply, 370 mV (that crest rounded up), and picks it from the kit's nMOS threshold shift, which only the fast corner files set below zero. signoff sim of gm_headroom at ff_hot with vdd = 1.62 V (2026-12-20) then gave +89.7 mV, and the run at ss_hot still gave its 36.1 mV. The case stays as the row gm_headroom_fast_low_supply (corner ff_hot at 1.62 V), which is met. The transconductor was not changed.
 
 Every other bench met its limit at every crossing. The wake-up, conversion-gain and noise benches were not run at the crossings, because each takes 10 to 25 minutes of a core.

@@ -6,4 +6,6 @@ The row p_tap_step asks that the P taps move by at most 2.5 mV between the fast-
 2. Coarse and fine parts: the replica sets vbp_ref in the coarse part, then gate_settle holds x through about 0.5 kohm and a pair on x_sense closes the loop around the bank itself. In the CI run of 2026-12-20 before this round the step was 11.5 to 39.6 mV over the 30 samples at ss_cold, and 6.2 mV at tt without mismatch.
 3. This round: the P ladder mid is pulled down harder at wake-up, the fine loop has its zero under its crossover (66 deg or more at every corner), and the slew boosts stop at the release. The step is 3.5 mV at tt and 10.9 mV at ss_cold without mismatch (signoff sim runs of 2026-12-20). Starting the fine part at 105 ns or 120 ns instead of 90 ns gave 12.4 and 9.1 mV at ss_cold and 6.2 and 7.0 mV at tt.
 
-What limits it: at ss_cold the P mid reaches its reference only at about 120 ns, so x falls some 250 mV below vmid early in the fine part, the fine loop integrates that excursion, and with its 1.6 MHz crossover (a time constant near 100 ns) it has not unwound it by the release at 190 ns. The coarse replica is itself some 9 mV of vbp_ref away from the bank's final value at ss_cold, because the N mid is still 10 to 20 mV off at 90 ns. A faster fine loop costs phase margin against the bias-loop row, and a longer fast settle costs wake-up time. Closing the row needs the ladders settled before the fine part, for instance mids that start at a stored level rather than at the rails.
+4. A later round mended the gate followers' output cascodes (gate-follower-cascode-pass.md) and the replica width (replica-width-drift.md), and gave the P amplifier a second tail during fast settle. Without mismatch the step at ss_cold is then 6.3 mV and the gate error 1.3 mV. The 30 samples at ss_cold give 3.3 to 33.9 mV, every one over 2.5 mV, and a gate error of 0.05 to 2.88 mV, 5 of them over 2 mV (signoff sim runs of 2026-12-20). A version that also stopped the boosts at the start of the fine part gave 0.9 mV without mismatch and 1.0 to 23.3 mV over the samples, but it cost the wake-up its value at tt (ladder-amp-release-kicks.md) and was not kept. The mismatch between the replica and the bank still starts the fine part some mV from balance, and the fine loop does not remove that within 100 ns.
+
+What limited the first three: at ss_cold the P mid reaches its reference only at about 120 ns, so x falls some 250 mV below vmid early in the fine part, the fine loop integrates that excursion, and with its 1.6 MHz crossover (a time constant near 100 ns) it has not unwound it by the release at 190 ns. The coarse replica is itself some 9 mV of vbp_ref away from the bank's final value at ss_cold, because the N mid is still 10 to 20 mV off at 90 ns. A faster fine loop costs phase margin against the bias-loop row, and a longer fast settle costs wake-up time. Closing the row needs the ladders settled before the fine part, for instance mids that start at a stored level rather than at the rails.
