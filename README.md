@@ -151,7 +151,7 @@ fail. Nothing in the product switches them on.
 ## Continuous integration
 
 `.ci/run` installs the system packages it needs, checks for the machine's tools and runs `make test`.
-The whole CI run, with both planted faults, from a clean clone with an empty HOME, took 2030 s (about 34 minutes) on
+The whole CI run of commit 834b8cf, with both planted faults, from a clean clone with an empty HOME, took 2030 s (about 34 minutes) on
 the 8-core machine on 2026-12-20, so it misses the 30 minutes that it should stay under. The signoff run of the
 unit's rows took 1953 s of that. Four wake-up runs of about 25 minutes of a core each, four conversion-gain runs
 of about 13 minutes each and four sets of 30 mismatch samples take some 280 core-minutes in all, more than 8
