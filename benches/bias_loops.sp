@@ -2,6 +2,7 @@
 
 * cells
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice
@@ -17,8 +18,14 @@ vbbl_fs bl_fs_src 0 {vdd}
 rbbl_fs bl_fs_src bl_fs 100
 vbbl_fine bl_fine 0 {vdd}
 vbbl_fine_gates bl_fine_gates 0 0
+vbbl_amp_fine bl_amp_fine 0 0
 rbbl_src bl_rf_in 0 50
-xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_rep_gate bl_vmid bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_ib_settle bl_vdda 0 bias_gen_core
+* An operating point holds no charge on the trim gate hold's bootstrap capacitor, so it leaves the
+* switch's gate near vdda, where the switch is nearly off at ss_cold. The bench holds that gate where
+* the transient runs find it during fast settle, 0.91 to 0.93 of vdda above the switch's input, and
+* at ground once fast_settle is low, as the switch's own pull-down does.
+bbl_hold bl_hold_gate 0 v = v(bl_fs) > v(bl_vdda)/2 ? v(xbbl_bias.cm_out) + 0.92*v(bl_vdda) : 0
+xbbl_bias bl_en bl_en_b bl_fs bl_fine bl_x_sense bl_vbn_ref bl_vbp_ref bl_rep_gate bl_hold_gate bl_vmid bl_vcm_mix bl_ib_ladn bl_ib_ladp bl_ib_ampn bl_ib_ampp bl_ib_gmi bl_ib_gmq bl_ib_settle bl_vdda 0 bias_gen_core
 
 xbbl_gmi bl_ib_gmi bl_ib_gmi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbbl_gmq bl_ib_gmq bl_ib_gmq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,13 +41,15 @@ vbl_rp_probe bl_vresp bl_sensep dc 0 ac 0
 ibl_rp_probe 0 bl_vresp dc 0 ac 0
 
 * N ladder loop, broken at the amplifier output
-* With fast_settle high both amplifiers run their boosts, and the P amplifier its second tail.
-xbl_ampn bl_vbn_ref bl_midn bl_ln_drive bl_ib_ampn bl_en bl_fs 0 bl_vdda 0 ladder_amp
+* The amplifiers' fine_settle input stays low, so with fast_settle high both run their boosts, and
+* the P amplifier its second tail, as in the coarse part. With fast_settle low, or high in the fine
+* part, both run without them.
+xbl_ampn bl_vbn_ref bl_midn bl_ln_drive bl_ib_ampn bl_en bl_fs bl_amp_fine 0 bl_vdda 0 ladder_amp
 vbl_ln_probe bl_ln_drive bl_midn dc 0 ac 0
 ibl_ln_probe 0 bl_ln_drive dc 0 ac 0
 
 * P ladder loop, broken at the amplifier output
-xbl_ampp bl_cm_load bl_midp bl_lp_drive bl_ib_ampp bl_en bl_fs bl_vdda bl_vdda 0 ladder_amp
+xbl_ampp bl_cm_load bl_midp bl_lp_drive bl_ib_ampp bl_en bl_fs bl_amp_fine bl_vdda bl_vdda 0 ladder_amp
 vbl_lp_probe bl_lp_drive bl_midp dc 0 ac 0
 ibl_lp_probe 0 bl_lp_drive dc 0 ac 0
 

@@ -2,6 +2,7 @@
 
 * cells
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice
@@ -10,11 +11,12 @@
 .include include/codes_nominal.spice
 
 * supply and controls
-* en rises at 5 ns and fast_settle falls 120 ns later, as the sequencer releases it.
+* en rises at 5 ns, fine_settle follows 85 ns later and fast_settle falls 207 ns after en, as the
+* sequencer raises and releases them.
 vdda vdda 0 {vdd}
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 ren en_src en 100
-vfs fs_src 0 pwl(0 {vdd} 195n {vdd} 195.2n 0)
+vfs fs_src 0 pwl(0 {vdd} 212n {vdd} 212.2n 0)
 rfs fs_src fs 100
 vfine fine 0 pwl(0 0 90n 0 90.2n {vdd})
 
@@ -35,7 +37,7 @@ vphi_qn phi_qn 0 0
 
 .control
 set num_threads=1
-echo "fast_settle: en at 5 ns, fast_settle released at 125 ns, 300 ns run"
+echo "fast_settle: en at 5 ns, fast_settle released at 212 ns, 300 ns run"
 tran 0.1n 300n
 
 * worst gate against its own tap at the same time

@@ -43,6 +43,7 @@ coutp outp 0 0.5p
 coutn outn 0 0.5p
 
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 .include ../cells/bb_gm.spice
 
 .control

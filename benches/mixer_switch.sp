@@ -60,6 +60,7 @@ cout_qp out_qp 0 0.5p
 cout_qn out_qn 0 0.5p
 
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 .include ../cells/sampling_mixer.spice
 .include ../cells/bb_gm.spice
 

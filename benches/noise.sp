@@ -2,6 +2,7 @@
 
 * cells
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice

@@ -2,6 +2,7 @@
 
 * cells
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 
 * supply ramp with en low, then en
 vdda vdda 0 pwl(0 0 2u {vdd})

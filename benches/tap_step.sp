@@ -2,6 +2,7 @@
 
 * cells
 .include ../cells/bias_gen.spice
+.include ../cells/boost_switch.spice
 .include ../cells/offset_ladder.spice
 .include ../cells/ladder_amp.spice
 .include ../cells/slice_bank.spice
@@ -12,7 +13,7 @@
 
 * supply and controls
 * en rises at 5 ns, and fine_settle follows 85 ns later as the sequencer raises it. The run stops
-* at the release, 190 ns after en.
+* at the release, 207 ns after en.
 vdda vdda 0 {vdd}
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 ren en_src en 100
@@ -41,14 +42,14 @@ vphi_qn phi_qn 0 0
 .control
 set num_threads=1
 echo "tap_step: fast settle from en to its release"
-tran 0.1n 195n
-meas tran p1_rel find v(tp1) at=195n > /dev/null
-meas tran p2_rel find v(tp2) at=195n > /dev/null
-meas tran p3_rel find v(tp3) at=195n > /dev/null
-meas tran p4_rel find v(tp4) at=195n > /dev/null
-meas tran ref_rel find v(vbp_ref) at=195n > /dev/null
-meas tran x_rel find v(x) at=195n > /dev/null
-meas tran vd find v(vdda) at=195n > /dev/null
+tran 0.1n 212n
+meas tran p1_rel find v(tp1) at=212n > /dev/null
+meas tran p2_rel find v(tp2) at=212n > /dev/null
+meas tran p3_rel find v(tp3) at=212n > /dev/null
+meas tran p4_rel find v(tp4) at=212n > /dev/null
+meas tran ref_rel find v(vbp_ref) at=212n > /dev/null
+meas tran x_rel find v(x) at=212n > /dev/null
+meas tran vd find v(vdda) at=212n > /dev/null
 * worst gate against its own tap, larger of each pair by (a+b+|a-b|)/2
 let gate_error = abs(v(gn1)-v(tn1))
 let next = abs(v(gn2)-v(tn2))
@@ -65,7 +66,7 @@ let next = abs(v(gp3)-v(tp3))
 let gate_error = (gate_error+next+abs(gate_error-next))/2
 let next = abs(v(gp4)-v(tp4))
 let gate_error = (gate_error+next+abs(gate_error-next))/2
-meas tran gate_rel find gate_error at=195n > /dev/null
+meas tran gate_rel find gate_error at=212n > /dev/null
 let gate_error_mv = 1000*gate_rel
 echo "gate_error_mv = $&gate_error_mv"
 set p1 = "$&p1_rel"

@@ -1,11 +1,12 @@
 * Bias generator
 * The replica pMOS gate is a port of the core so that the stability bench can break the coarse
-* loop there. bias_gen ties it to vbp_ref.
+* loop there. bias_gen ties it to vbp_ref. The trim gate hold's switch gate is a port so that the
+* bench can set it at its bootstrapped level; bias_gen leaves it internal.
 .subckt bias_gen en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss
-xcore en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vbp_ref vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss bias_gen_core
+xcore en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vbp_ref hold_gate vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss bias_gen_core
 .ends bias_gen
 
-.subckt bias_gen_core en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref replica_gate vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss
+.subckt bias_gen_core en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref replica_gate hold_gate vmid vcm_mix ib_ladn ib_ladp ib_ampn ib_ampp ib_gmi ib_gmq ib_settle vdda vss
 
 * enable inverter
 xinv_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the slice clamps and enables
@@ -84,7 +85,7 @@ cw_vbp_ref vbp_ref vss 5f
 
 * trim pair
 xtr_t tr_t vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, half of it sits in the trim at balance
-xtr_1 vbp_ref cm_out tr_t vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, works at a vdda/2 input at ss_cold
+xtr_1 vbp_ref trim_gate tr_t vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, works at a vdda/2 input at ss_cold
 xtr_2 tr_d vhalf tr_t vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, works at a vdda/2 input at ss_cold
 xtr_d tr_d tr_d vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ holds this drain near vbp_ref, so the pair balances near zero input
 
@@ -133,20 +134,21 @@ xcf_off vnf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * slice common-mode amplifier
 * In the coarse part of fast settle a fast pair compares the replica with vmid. In the fine part
 * another compares x with vmid. gate_settle then holds x with about 0.5 kohm, so any imbalance of
-* the slice currents shows on x at once. The 30 nA pair on x_sense runs throughout and alone crosses over below
-* 0.1 MHz once fast_settle is low, under the pole that the gate couplings put on x. All three
-* share the integrator.
+* the slice currents shows on x at once. The two fast pairs share the integrator. The 30 nA pair on
+* x_sense runs throughout into the held trim gate (see the trim gate hold below) and alone closes
+* the loop once fast_settle is low. Its stacked tail takes microseconds to reach its current, so it
+* takes no part in the wake-up.
 xcmt cmt vn cmt_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stacked four deep for about 30 nA, slow loop gain with fast_settle low
 xcmt2 cmt_m vn cmt_m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
 xcmt3 cmt_m2 vn cmt_m3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
 xcmt4 cmt_m3 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow tail
-xcm1 cma vmid cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, vdda/2 input at ss_cold
-xcm2 cm_out x_sense cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small so that x_sense carries little gate
-xcmf_a cmf_a vnf cmf_sa vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
-xcmf_b cmf_b vnf cmf_sb vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 12 uA, half the replica tail
+xcm1 cms vmid cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, vdda/2 input at ss_cold
+xcm2 trim_gate x_sense cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small so that x_sense carries little gate
+xcmf_a cmf_a vnf cmf_sa vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ 24 uA, so the integrator slews its 44 mV of ss_cold trim before the fine part
+xcmf_b cmf_b vnf cmf_sb vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.58 ps=10.58 $ 24 uA, matches xcmf_a
 xcmf_swa cmf_sa en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
 xcmf_swb cmf_sb en_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch
-xcmf_r cmf_a cmf_b vss sky130_fd_pr__res_high_po w=0.35 l=15.4 $ 14 kohm, keeps the gain of a 6 uA pair and slews the integrator four times faster
+xcmf_r cmf_a cmf_b vss sky130_fd_pr__res_high_po w=0.35 l=15.4 $ 14 kohm, keeps the gain of a small pair and slews the integrator eight times faster
 xcmf1 cma vmid cmf_a vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
 xcmf2 cm_out sr cmf_b vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vdda/2 input at ss_cold
 xcmb cmb vnf cmb_s vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA bank tail, crossover near 3 MHz
@@ -169,4 +171,17 @@ xcmp cm_out vhalf sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, sets the fast loo
 xcma_off cma en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the mirror off
 xcmo_off cm_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the integrator with vhalf while en is low
 cw_cm_out cm_out vss 5f
+
+* trim gate hold
+* The fast pairs' integrator cm_out carries, besides its charge, the drop that their current makes
+* across the zero resistor, and that drop vanishes when they stop at the release. The trim pair
+* therefore takes its gate from a capacitor that follows cm_out through a bootstrapped switch during
+* fast settle and holds it afterwards, so vbp_ref neither steps nor relaxes at the release. Only
+* the slow pair, on a mirror of its own, drives the held gate in operation.
+xhold cm_out en_fs en_fs_b trim_gate hold_gate vdda vss boost_switch
+xch trim_gate vhalf sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, the switch's charge moves it by about 1 mV, and with 0.8 kohm at ss_cold its pole sits near 50 MHz
+xcm5 cms cms vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow pair mirror, as xcm3
+xcm6 trim_gate cms vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow pair mirror, as xcm4
+xcms_off cms en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the slow mirror off
+xtg_off trim_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the hold with vhalf while en is low
 .ends bias_gen_core

@@ -1,21 +1,36 @@
 * Ladder amplifier
-.subckt ladder_amp inp inn out ibias en fast_settle wide_tail vdda vss
+.subckt ladder_amp inp inn out ibias en fast_settle fine_settle wide_tail vdda vss
 
 * enable
 xen_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverter
 
-* boost enable, the whole of fast settle: en and fast_settle high
+* boost enable, the coarse part of fast settle: en and fast_settle high, fine_settle low
 * Idling boosts follow the mid error through mirrors that are slow at their idle current, and the
 * pass had to track that drift, so the mids crept by about 1 mV per 100 ns after the release.
-* Cutting them at the start of the fine part instead left the bleed to overshoot the N mid by
-* some 25 mV at ss_cold before the pass came on.
+* Cut hard at the release, their idle currents and the second tail stepped the mids by up to
+* 40 mV after the LO had started. They now let go along slow ramps (below) from the start of
+* the fine part, so that the mids have settled on the pass device alone well before the LO starts.
 xbo_p1 boost_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xbo_p2 boost_b fast_settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xbo_n1 boost_b en bo_m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
-xbo_n2 bo_m1 fast_settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_n2 bo_m1 fast_settle bo_m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_p3 boost_b fine_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xbo_n3 bo_m2 fine_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xfn_p fine_b fine_settle vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter
+xfn_n fine_b fine_settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverter
 xbo_ip boost boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xbo_in boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic gate
+
+* boost ramps
+* Each ramp node is set at once when the boosts start and let go through a long device, so the
+* tail switches and the mirror holds move over some 30 ns (ff_hot) to 50 ns (ss_hot) when they stop.
+xbs_up boost_s boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the boost tails at once
+xbs_dn boost_s boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, lets the tail switches close over some 30 to 50 ns
+xbs_c vss boost_s vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.14 pF of gate, the ramp's capacitor
+xbr_dn boost_r boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the pull-down hold at once
+xbr_up boost_r boost vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, brings the pull-down hold in over some 30 to 50 ns
+xbr_c vdda boost_r vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.14 pF of gate, the ramp's capacitor
 
 * bias
 * Every pMOS current comes from one short reference diode, so the tail, the shift return and the
@@ -43,17 +58,21 @@ xsh_nn inn_s ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * about 0.1 V of drain headroom wherever the input sits in its window.
 xtail tail bpl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA tail
 xtail_floor vdda ibias tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the tail and its n-well above ground when the inputs fall at wake-up, off in operation
-* second tail, strapped in on the P ladder during fast settle
+* second tail, strapped in on the P ladder while the boosts run
 * At ss_cold the first tail sits in triode at about 22 uA, and the pass gate then rises too slowly
 * to bring the P mid down from vdda before the fine part of fast settle. The second tail doubles the
-* stage's current while the boosts run. It is off in operation, where its current left the nMOS
-* mirror in triode at ss_hot and moved the P mid by 2.5 mV. The N ladder leaves it out, because
-* there the faster stage overshot the mid by some 70 mV at wake-up.
+* stage's current while the boosts run, and lets go along a ramp of its own. The N ladder leaves it
+* out, because there the faster stage overshot the mid by some 70 mV at wake-up.
 xwt_p1 wide_b boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xwt_p2 wide_b wide_tail vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xwt_n1 wide_b boost wt_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
 xwt_n2 wt_m wide_tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
-xwt_sw tail2_s wide_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, a few mV at 40 uA
+xwo_p wide_on wide_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic gate
+xwo_n wide_on wide_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic gate
+xws_dn wide_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the second tail at once
+xws_up wide_s wide_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, opens its switch over some 30 to 50 ns
+xws_c vdda wide_s vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.14 pF of gate, the ramp's capacitor
+xwt_sw tail2_s wide_s vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail switch, a few mV at 40 uA
 xtail2 tail bpl tail2_s vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA, matches xtail
 xin_n da inn_s tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low source-gate voltage for the ss_cold window
 xin_p db inp_s tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xin_n
@@ -101,22 +120,22 @@ xmx_k o my vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * Each boost pair is unbalanced, so it idles at a few uA and steers its whole tail only once the
 * mid is some 50 mV off. Its mirror then sources up to 0.8 mA or sinks up to 0.4 mA into the mid,
 * which charges the slice gates through R_B at wake-up. The pairs that lack headroom at a corner
-* simply stay off there. The boosts run only during fast settle; after it their tails are cut and
-* their mirror gates held off, so the mids settle on the pass device alone.
+* simply stay off there. The boosts run only in the coarse part of fast settle; then their tails
+* ramp off and their mirror gates are held off, so the mids settle on the pass device alone.
 xbt_n btn ibias btn_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-up pair
-xbt_sw btn_s boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, a few mV at 20 uA
+xbt_sw btn_s boost_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, a few mV at 20 uA
 xbn_s bu inp btn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small side, takes the tail when the mid is low
 xbn_l vdda inn btn vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 times the small side
 xbu_d bu bu vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
 xbu_o out bu vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ 40 times the diode
-xbu_off bu boost vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the pull-up off outside fast settle, within a few ns
+xbu_off bu boost_s vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, takes the pull-up's gate as its tail lets go and then holds it off
 xbt_n2 btn2 ibias btn2_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, pull-down pair
-xbt2_sw btn2_s boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, a few mV at 20 uA
+xbt2_sw btn2_s boost_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, a few mV at 20 uA
 xbn2_s bdp inn btn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small side, takes the tail when the mid is high
 xbn2_l vdda inp btn2 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 times the small side
 xbdp_d bdp bdp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pair current around
 xbdp_o bdn bdp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the pull-down mirror
 xbd_d bdn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, wide so the pull-down lets go quickly
 xbd_o out bdn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ 20 times the diode, pulls the P mid down from vdda within about 30 ns at ss_cold
-xbd_off bdn boost_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pull-down off outside fast settle
+xbd_off bdn boost_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, takes the pull-down's gate as its tail lets go and then holds it off
 .ends ladder_amp

@@ -153,13 +153,18 @@ Review of the first cut
      - Fast settle has a coarse part, in which the replica sets vbp_ref, and a fine part, in which gate_settle
        holds x through about 0.5 kohm and a pair on x_sense closes the loop around the bank itself. The nMOS
        gates end on their taps through bootstrapped switches, so the bank is at its own balance at the
-       release.
+       release. The trim pair takes its gate from a capacitor that follows the integrator through a
+       bootstrapped switch during fast settle and holds it afterwards, so the fine loop's proportional part
+       does not step vbp_ref at the release.
      - ``tap_step`` bench (the P taps at the release against the final operating point of the same instance),
        row ``p_tap_step`` with 30 samples at ss_cold; ``bias_loops`` (replica and bank loops); ``wake_up``.
-       Not yet met: once the gate followers' cascodes and the replica width were mended the step is 6.3 mV at
-       ss_cold without mismatch and 3.3 to 33.9 mV over the 30 samples (10.9 mV and 4.9 to 41.1 mV before,
-       signoff sim runs of 2026-12-20), because the fine loop has not converged at the release. The row is on
-       the pending list with its attempts in ``doc/failures/p-tap-step-convergence.md``
+       Not yet met: with the trim gate held the taps no longer step at the release, but they still drift
+       towards the slow pair's operating point over microseconds, by 3.5 mV at ss_cold without mismatch and
+       2.07 to 23.1 mV over the 30 samples (signoff sim runs of 2026-12-21; 6.3 mV and 3.3 to 33.9 mV before
+       the hold), because the fine loop has not converged at the release. The gate error at the release,
+       row ``gate_settle_mismatch``, is met in those 30 samples, at 1.9997 mV against its 2 mV, so other draws
+       may well miss it. The row is on the pending list with its attempts in
+       ``doc/failures/p-tap-step-convergence.md``
    * - FC-2
      - The 24 pF of the mixer drained through R_mix alone after the release, with a 66 ns time constant, so a
        few mV of release step showed as drift in the last 100 ns of the wake-up run.
@@ -181,7 +186,8 @@ Review of the first cut
      - Serious
      - A telescopic stage with a level-shifted pMOS pair, pMOS cascodes and a cascoded nMOS mirror drives the
        pass device, with the pull-up and slew boost around it. The boosts and, on the P ladder, a
-       second tail run only during fast settle, so that neither drags the mids after the release.
+       second tail run only in the coarse part of fast settle and let go along ramps of some 30 to 50 ns,
+       so that neither moves the mids after the LO has started.
      - ``bias_loops`` (N and P ladder loops), ``ladder_taps`` (``ladder_mid_hold``)
    * - FC-5
      - The DAC unit current came from the constant-gm reference, so the step followed 1/(mu R) and was 9.4 mV

@@ -1,9 +1,12 @@
 // Wake-up sequencer
+// clk_seq runs at about 57 MHz (17.5 ns a count). In the unit's wake-up runs fine_settle rises about
+// 85 ns after en, the first LO pulse follows lo_en 189 to 193 ns after en, fast_settle falls one count
+// after lo_en, and ready rises about 240 ns after en.
 
 module wake_sequencer #(
     parameter int unsigned FINE_COUNT   = 3,
-    parameter int unsigned LO_COUNT     = 8,
-    parameter int unsigned SETTLE_COUNT = 9,
+    parameter int unsigned LO_COUNT     = 9,
+    parameter int unsigned SETTLE_COUNT = 10,
     parameter int unsigned READY_COUNT  = 12
 ) (
     input  logic clk_seq,

@@ -10,10 +10,10 @@ xbias en en_b fast_settle fine_settle x_sense vbn_ref vbp_ref vmid vcm_mix ib_la
 * Offset ladders and their mid-node amplifiers
 xladder_n code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 code_n9 code_n10 code_n11 code_n12 code_n13 code_n14 
 + mid_n vbn1 vbn2 vbn3 vbn4 ib_ladn en vdda vss offset_ladder
-xamp_n vbn_ref mid_n mid_n ib_ampn en fast_settle vss vdda vss ladder_amp
+xamp_n vbn_ref mid_n mid_n ib_ampn en fast_settle fine_settle vss vdda vss ladder_amp
 xladder_p code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 code_p8 code_p9 code_p10 code_p11 code_p12 code_p13 code_p14 
 + mid_p vbp1 vbp2 vbp3 vbp4 ib_ladp en vdda vss offset_ladder
-xamp_p vbp_ref mid_p mid_p ib_ampp en fast_settle vdda vdda vss ladder_amp
+xamp_p vbp_ref mid_p mid_p ib_ampp en fast_settle fine_settle vdda vdda vss ladder_amp
 
 * Slices and their gate fast settle
 xbank rf_in vbn1 vbn2 vbn3 vbn4 vbp1 vbp2 vbp3 vbp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b

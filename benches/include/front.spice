@@ -14,8 +14,8 @@ xladn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 code_n8 co
 + midn tn1 tn2 tn3 tn4 ib_ladn en vdda 0 offset_ladder
 xladp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 code_p8 code_p9 code_p10 code_p11 code_p12 code_p13 code_p14
 + midp tp1 tp2 tp3 tp4 ib_ladp en vdda 0 offset_ladder
-xampn vbn_ref midn midn ib_ampn en fs 0 vdda 0 ladder_amp
-xampp vbp_ref midp midp ib_ampp en fs vdda vdda 0 ladder_amp
+xampn vbn_ref midn midn ib_ampn en fs fine 0 vdda 0 ladder_amp
+xampp vbp_ref midp midp ib_ampp en fs fine vdda vdda 0 ladder_amp
 
 * slice bank, its feedback closed at x
 xbank rf_in tn1 tn2 tn3 tn4 tp1 tp2 tp3 tp4 gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 en en_b

@@ -136,7 +136,7 @@ fail. Nothing in the product switches them on.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One leaf block a file: slice_bank, gate_settle, offset_ladder, ladder_amp, bias_gen, sampling_mixer, lo_gen, bb_gm |
+| `cells/` | One leaf block a file: slice_bank, gate_settle, boost_switch, offset_ladder, ladder_amp, bias_gen, sampling_mixer, lo_gen, bb_gm |
 | `top/` | rx_unit (every analog block) and swath_front (rx_unit and the sequencer), which the benches include |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `flow/` | Yosys synthesis of the sequencer to sky130_fd_sc_hd |

@@ -7,3 +7,7 @@ A version with the boost tails running all the time, the second tail steered to 
 The second tail raised another limit. The bias-loop bench runs the amplifiers with their boosts and second tail in while fast_settle is high, and gave the P ladder loop 56.6 deg at ff_hot (54 MHz crossover). The amplifier's zero resistor went from 3.4 to 5 kohm, which gives 61.5 deg there and at least 65.9 deg at the other corners (signoff sim runs of 2026-12-20); 7 kohm gave 58.4 deg at ff_hot.
 
 The release kicks are not removed. Removing them without upsetting tt needs the boosts to let go gradually, or a hand-over of the fine loop's proportional part at the release (see wake-up-slow-corners.md).
+
+## Fix
+
+The boosts and the second tail now stop at the start of the fine part, 85 ns after en, instead of at the release, and ladder_amp takes fine_settle as a port. The boost tails' switches close along a ramp of some 30 ns (ff_hot) to 50 ns (ss_hot), set by a long device discharging a 0.14 pF gate, and the mirror holds and the second tail's switch follow along ramps of their own; the mirror holds are weak devices that take the mirror gates only as the tails let go. Hard cuts at the same instant, tried first, still kicked the mids by 6 to 8 mV when the mirrors were cut at the end of the ramp. With the ramps the mids have settled on their pass devices by about 140 ns, and the release leaves them alone. The fine loop's proportional part no longer reaches vbp_ref at the release either (wake-up-slow-corners.md, fifth attempt). The P ladder loop keeps 62.5 deg at ff_hot with the boosts and the second tail in (bias_loops, signoff sim, 2026-12-21).
