@@ -26,33 +26,33 @@ schematic netlists.
 
 ## Results
 
-Every figure below comes from one run, `make test` in the CI run of 2026-12-20 on a clean clone of commit
-834b8cf, at the corner that heads its column and with the ladders at their nominal code. The worst value of
+Every figure below comes from one run, `make test` in the CI run of 2026-12-21 on a clean clone of commit
+b48829e, at the corner that heads its column and with the ladders at their nominal code. The worst value of
 the corner is given. The Netlist column says whether the slice bank was simulated from its capacitance-only
 extraction (extracted bank) or every block from its schematic. A dash means that the row runs only at other
 corners, or that its bench gives no value there.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, 5 MHz IF (dB) | ≥ 14 at tt, ≥ 10 | 21.20 | 22.23 | 21.83 | 19.08 | extracted bank | met |
+| Conversion gain, -40 dBm, 5 MHz IF (dB) | ≥ 14 at tt, ≥ 10 | 21.20 | 22.23 | 21.83 | 19.09 | extracted bank | met |
 | Active power (mW) | ≤ 25 at tt | 17.46 | – | – | – | extracted bank | met |
-| Slice gain spread, 30 mismatch samples (dB) | ≤ 1.5 | – | 1.36 | – | – | extracted bank | met |
+| Slice gain spread, 30 mismatch samples (dB) | ≤ 1.5 | – | 1.30 | – | – | extracted bank | met |
 | Noise figure, match and slice bank, .noise estimate (dB) | ≤ 5 | 3.45 | 2.86 | 4.04 | 3.96 | extracted bank | met |
-| Wake-up (ns) | ≤ 250 | 196.9 | – | – | 209.2 | extracted bank | no value at ss_cold and ss_hot |
-| Power-down current (uA) | ≤ 20 | 1.17 | 1.06 | 1.07 | 8.31 | extracted bank | met |
-| Bias loop phase margin, lowest of the loops (deg) | ≥ 60 | 67.8 | 67.0 | 69.9 | 62.4 | extracted bank | met |
-| Slice bank loop phase margin (deg) | ≥ 45 | 89.8 | 89.4 | 87.5 | 90.1 | extracted bank | met |
-| Bias start-up (ns) | ≤ 100 | 6.4 | 10.1 | 9.9 | 4.8 | schematic, no bank | met |
+| Wake-up (ns) | ≤ 250 | 190.6 | 178.0 | 222.0 | 209.5 | extracted bank | met |
+| Power-down current (uA) | ≤ 20 | 1.17 | 1.06 | 1.08 | 8.57 | extracted bank | met |
+| Bias loop phase margin, lowest of the loops (deg) | ≥ 60 | 67.8 | 67.0 | 69.9 | 62.5 | extracted bank | met |
+| Slice bank loop phase margin (deg) | ≥ 45 | 88.3 | 88.4 | 87.5 | 89.1 | extracted bank | met |
+| Bias start-up (ns) | ≤ 100 | 6.4 | 10.1 | 9.8 | 4.9 | schematic, no bank | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | – | – | – | RTL | met |
 | Q lead over I at the outputs (deg) | 80 to 100 | 89.7 | 92.3 | 96.9 | 90.3 | extracted bank | met |
 | Ladder tap step at the nominal code (mV) | 10 to 15 | 12.33 | 12.30 | 12.21 | 12.72 | extracted bank | met |
-| Ladder tap step, 30 mismatch samples (mV) | 10 to 15 | – | 10.58 to 13.58 | – | – | extracted bank | met |
+| Ladder tap step, 30 mismatch samples (mV) | 10 to 15 | – | 11.29 to 13.71 | – | – | extracted bank | met |
 | Ladder step against code, worst departure (%) | ≤ 5 | 1.94 | 3.97 | 1.42 | 2.60 | extracted bank | met |
-| Ladder step against code, 30 mismatch samples (%) | ≤ 5 | – | up to 21.5 | – | – | extracted bank | missed in 22 samples |
+| Ladder step against code, 30 mismatch samples (%) | ≤ 5 | – | up to 19.7 | – | – | extracted bank | missed in 24 samples |
 | Ladder mid node at extreme unequal codes (mV) | ≤ 2 | 0.17 | 0.26 | 0.18 | 0.40 | extracted bank | met |
-| Slice gate against its tap after 100 ns of fast settle (mV) | ≤ 2 | 0.61 | 2.17 | 2.00 | 1.44 | extracted bank | missed at ss_cold |
-| P tap step at the fast-settle release, 30 mismatch samples (mV) | ≤ 2.5 | – | 3.3 to 33.9 | – | – | extracted bank | missed |
-| Slice gate against its tap at the release, 30 mismatch samples (mV) | ≤ 2 | – | 0.05 to 2.88 | – | – | extracted bank | missed in 5 samples |
+| Slice gate against its tap after 100 ns of fast settle (mV) | ≤ 2 | 0.90 | 1.95 | 1.60 | 1.64 | extracted bank | met |
+| P taps at the fast-settle release against their final operating point, 30 mismatch samples (mV) | ≤ 2.5 | – | 2.07 to 23.1 | – | – | extracted bank | missed in 28 samples |
+| Slice gate against its tap at the release, 30 mismatch samples (mV) | ≤ 2 | – | 0.07 to 2.00 | – | – | extracted bank | met, by 0.3 uV |
 | Divide-by-two ratio at 2.2 GHz | 1.999 to 2.001 | 2.000 | 2.000 | 2.000 | 2.000 | schematic, no bank | met |
 | Divider I lead over Q at 2.2 GHz (deg) | 80 to 100 | 89.9 | 95.6 | 88.6 | 88.2 | schematic, no bank | met |
 | Divider I lead over Q, 30 mismatch samples (deg) | 80 to 100 | – | 92.4 to 97.3 | – | – | schematic, no bank | met |
@@ -66,12 +66,13 @@ The noise figure is the .noise estimate of the match and the slice bank into the
 the worst corner, the largest contributors to the output noise at 915 MHz are the 50 ohm source (44.6 % of the output noise), the slice transistors (26.7 %), the slice bank resistors (16.5 %), the board match (9.4 %), the ladders (1.3 %) and the mixer (0.9 %).
 
 Rows that are missed or not built yet are on the pending list (`signoff/pending`) with their reasons and the
-records of the attempts. In short, the wake-up gives 196.9 ns at tt and 209.2 ns at ff_hot, but at ss_cold and
-ss_hot the P gates are still outside their 5 mV band at the first LO pulse, because the fine common-mode loop
-has not brought x to vmid by the fast-settle release there. The P taps still step by 3.3 to 33.9 mV at the
-release under mismatch at ss_cold, five of the 30 samples leave a gate more than 2 mV from its tap at the
-release, the gates are 2.17 mV from their taps after 100 ns of fast settle at ss_cold (2.00 mV, at the limit,
-at ss_hot), and the code linearity of the ladders misses under mismatch. The compression point, IIP3 and model
+records of the attempts. In short, the P taps at the fast-settle release still lie 2.07 to 23.1 mV from the
+operating point that the slow common-mode pair reaches microseconds later under mismatch at ss_cold (they no
+longer step at the release, since the trim pair's gate is held from then on, but drift there after ready), and
+the code linearity of the ladders misses under mismatch. The gate error at the release is met in its 30 samples
+by only 0.3 uV, so other draws may miss it, and at ss_hot the wake-up's slice gates lie 4.4 mV from their final
+values over the 5 ns before the first LO pulse, against the 5 mV that the wake-up script allows there (read from
+the raw files of signoff sim runs of 2026-12-21 of the same design). The compression point, IIP3 and model
 agreement need the real-number model, and the sequencer's slack and routing need its flow run, none of which is
 built yet.
 
@@ -151,10 +152,8 @@ fail. Nothing in the product switches them on.
 ## Continuous integration
 
 `.ci/run` installs the system packages it needs, checks for the machine's tools and runs `make test`.
-The whole CI run of commit 834b8cf, with both planted faults, from a clean clone with an empty HOME, took 2030 s (about 34 minutes) on
-the 8-core machine on 2026-12-20, so it misses the 30 minutes that it should stay under. The signoff run of the
-unit's rows took 1953 s of that. Four wake-up runs of about 25 minutes of a core each, four conversion-gain runs
-of about 13 minutes each and four sets of 30 mismatch samples take some 280 core-minutes in all, more than 8
-cores give in 30 minutes, and the slice gain spread, the P tap step and the ladder and divider mismatch rows
-each need their samples. A coarser print step, a looser truncation tolerance, the gear method and KLU on the
-shorter benches did not shorten the runs enough.
+The whole CI run of commit b48829e, with both planted faults, from a clean clone with an empty HOME, took 1593 s
+(about 27 minutes) on the 8-core machine on 2026-12-21, under the 30 minutes that it should stay under; the
+signoff run of the unit's rows took 1511 s of that. The margin is small: earlier runs of nearly the same work
+took 1715 to 2030 s. Four wake-up runs of about 22 minutes of a core each, four conversion-gain runs of about
+13 minutes each and four sets of 30 mismatch samples make up most of it, and no sample count was cut.
