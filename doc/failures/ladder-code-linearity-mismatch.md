@@ -10,8 +10,8 @@ The mid error is not judged under mismatch, but it reaches 22 mV (seed 19) at ss
 
 A third attempt gave every parallel device its unit count as mult as well as m (for example m=16 mult=16). The kit's mismatch term divides by the square root of l, w and mult, so a device drawn as m copies of one unit now averages their mismatch instead of carrying one unit's mismatch m times. In the run of 2026-12-20 at ss_cold, 22 of 30 samples still exceeded 5 %, from 1.1 % to 21.6 %, so the units themselves are not the main source. The error follows the ratio of the sourcing and sinking lines, which the next attempt must make larger or match by design.
 
+In the CI run of 2026-12-21 on commit b48829e the row gave 1.81 to 19.7 %, 24 of the 30 samples over 5 %. The DAC lines and the string did not change; the ladder amplifier and bias_gen, which share the bench, gained devices, so the same sample numbers draw different mismatch.
+
 ## What closing the row takes
 
 The sink line copies eref through four pMOS units of 2 um by 0.5 um, and the source line through two such units and an nMOS turn-around of 4 um by 2 um. At about 5 uA a unit those copies sit near moderate inversion, so each line's current carries some 4 to 6 % (one sigma) from its copies alone, and the 16-unit bits and 64-unit diodes, in weak inversion at 0.3 uA a unit, add about 3 % more to the ratio of the two lines. For every one of 30 samples to stay within 5 %, the ratio's sigma must come under about 2 %, a quarter of today's. By the square-root law that needs some 16 times the gate area in the copies, the turn-around, the diodes and the bits. Larger copies on eref would also pull the unit current loop's mirror pole, now above 150 MHz, under its 10 to 24 MHz crossover, so the loop would need a new dominant pole and the ladders would wake up more slowly. That rework was not started in this round. The row stays pending, with its best figure of 1.1 to 21.5 % over the 30 samples at ss_cold (CI run of 2026-12-20 on commit 834b8cf).
-
-In the CI run of 2026-12-21 on commit b48829e the row gave 1.81 to 19.7 %, 24 of the 30 samples over 5 %. The DAC lines and the string did not change; the ladder amplifier and bias_gen, which share the bench, gained devices, so the same sample numbers draw different mismatch.
