@@ -154,6 +154,7 @@ fail. Nothing in the product switches them on.
 `.ci/run` installs the system packages it needs, checks for the machine's tools and runs `make test`.
 The whole CI run of commit b48829e, with both planted faults, from a clean clone with an empty HOME, took 1593 s
 (about 27 minutes) on the 8-core machine on 2026-12-21, under the 30 minutes that it should stay under; the
-signoff run of the unit's rows took 1511 s of that. The margin is small: earlier runs of nearly the same work
-took 1715 to 2030 s. Four wake-up runs of about 22 minutes of a core each, four conversion-gain runs of about
-13 minutes each and four sets of 30 mismatch samples make up most of it, and no sample count was cut.
+signoff run of the unit's rows took 1511 s of that. The margin is small: the CI runs of 2026-12-20 on commits
+834b8cf and cf69d4a, with nearly the same work, took 2030 s and 1715 s. In the run of b48829e the four wake-up
+runs took 17 to 19 minutes of a core each and the four conversion-gain runs 10 to 11 minutes each (read from
+the times of their run files), and with four sets of 30 mismatch samples they make up most of the time. No sample count was cut.

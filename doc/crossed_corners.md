@@ -35,7 +35,7 @@ The runs of start_up, bias_loops, ladder_taps, slice_loop and fast_settle were m
 
 Three benches missed at a crossing in a first run (fast_settle, bias_loops and gm_headroom), and one, fast_settle, still does.
 
-fast_settle first missed its 2 mV at ss_cold_rlow (9.8 mV), ff_hot_low (2.35 mV) and ff_hot_rhigh (2.05 mV). After the gate followers' output cascodes, the replica width and the P ladder amplifier's second tail were mended (doc/failures/gate-follower-cascode-pass.md, replica-width-drift.md) it gave 2.54, 2.30 and 2.05 mV there on 2026-12-20. Since the ladder amplifiers' boosts now let go along ramps from the start of the fine part, 85 ns after en, the taps still move at 100 ns, and the runs of 2026-12-21 give 2.98 mV at ff_hot_low, 2.45 mV at ff_cold, 2.36 mV at ss_cold_rlow and 2.30 mV at ff_hot_rhigh, against 0.90 to 1.95 mV at the four locked corners (signoff sim runs of the same day). The gate drive was not changed for these crossings; the misses are listed here and not kept as rows.
+fast_settle first missed its 2 mV at ss_cold_rlow (9.8 mV), ff_hot_low (2.35 mV) and ff_hot_rhigh (2.05 mV). After the gate followers' output cascodes, the replica width and the P ladder amplifier's second tail were mended (doc/failures/gate-follower-cascode-pass.md, replica-width-drift.md) it gave 2.54, 2.30 and 2.05 mV there on 2026-12-20. Since the ladder amplifiers' boosts now let go along ramps from the start of the fine part, 85 ns after en, the taps still move at 100 ns, and the runs of 2026-12-21 give 2.98 mV at ff_hot_low, 2.45 mV at ff_cold, 2.36 mV at ss_cold_rlow and 2.30 mV at ff_hot_rhigh, against 0.90 to 1.95 mV at the four locked corners (signoff sim runs of the same day). The gate drive was not changed for these crossings; the misses are listed here and on the pending list (crossed_fast_settle), and not kept as rows.
 
 While the first bias_loops runs of 2026-12-21 were made, the trim gate hold's bootstrapped switch sat at the level that an operating point gives it, with its gate near vdda, where at ss_cold_rlow and ff_cold it barely conducts; the replica loop then had no crossover at ss_cold_rlow and the fine loop 46 deg at ff_cold. The bench now holds that gate at its bootstrapped level during fast settle (benches/bias_loops.sp), and the reruns above meet 60 deg at every crossing.
 

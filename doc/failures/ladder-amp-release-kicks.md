@@ -10,4 +10,4 @@ The release kicks are not removed. Removing them without upsetting tt needs the 
 
 ## Fix
 
-The boosts and the second tail now stop at the start of the fine part, 85 ns after en, instead of at the release, and ladder_amp takes fine_settle as a port. The boost tails' switches close along a ramp of some 30 ns (ff_hot) to 50 ns (ss_hot), set by a long device discharging a 0.14 pF gate, and the mirror holds and the second tail's switch follow along ramps of their own; the mirror holds are weak devices that take the mirror gates only as the tails let go. Hard cuts at the same instant, tried first, still kicked the mids by 6 to 8 mV when the mirrors were cut at the end of the ramp. With the ramps the mids have settled on their pass devices by about 140 ns, and the release leaves them alone. The fine loop's proportional part no longer reaches vbp_ref at the release either (wake-up-slow-corners.md, fifth attempt). The P ladder loop keeps 62.5 deg at ff_hot with the boosts and the second tail in (bias_loops, signoff sim, 2026-12-21).
+The boosts and the second tail now stop at the start of the fine part, 85 ns after en, instead of at the release, and ladder_amp takes fine_settle as a port. The boost tails' switches close along a ramp of some 30 ns (ff_hot) to 50 ns (ss_hot), set by a long device discharging a 0.14 pF gate, and the mirror holds and the second tail's switch follow along ramps of their own; the mirror holds are weak devices that take the mirror gates only as the tails let go. Hard cuts of the mirrors at the end of the tails' ramp, tried first, still kicked the mids by 6 to 8 mV. The ramps' lengths were set in front runs of 2026-12-21: with the boosts stopped at the release, a 20 um discharge device ended the ramp some 100 ns later, inside the wake-up's drift window, and pull-ups of 8 um brought the pull-down hold and the second tail's switch in only about 110 ns after the release, where at ss_hot they moved the taps by 0.64 mV over the last 90 ns of the run; pull-ups of 2 um at the release made the mids step again. With the boosts stopped at the start of the fine part, 8 um for the falling ramp and 3 um for the rising ones end every ramp by about 140 ns. With the ramps the mids have settled on their pass devices by about 140 ns, and the release leaves them alone. The fine loop's proportional part no longer reaches vbp_ref at the release either (wake-up-slow-corners.md, fifth attempt). The P ladder loop keeps 62.5 deg at ff_hot with the boosts and the second tail in (bias_loops, signoff sim, 2026-12-21).
