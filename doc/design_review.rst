@@ -62,8 +62,8 @@ First review
    * - DR-7
      - A final value taken from the last 20 ns of a run that still drifts lets a late gate pass.
      - Serious
-     - A gate's final value is its ladder tap, and a run whose common modes drift by more than 0.5 mV over the
-       last 100 ns gives no value.
+     - A gate's final value is its value in the settled operating point of the same unit, and a run whose
+       common modes drift by more than 0.5 mV over the last 100 ns gives no value.
      - ``scripts/wake_up.py`` and ``tests/test_wake_up.py`` (slow-tail cases); row ``wake_up``
    * - DR-8
      - With the LO stopped, C_s and C_H float towards 0 V, and the recombiner pulls their charge from the
@@ -130,8 +130,9 @@ Second review
    * - R2-5
      - The tap at the end of the run is taken as a gate's final value even if the taps themselves still drift.
      - Serious
-     - The 0.5 mV drift rule also applies to the eight ladder taps.
-     - ``scripts/wake_up.py`` and ``tests/test_wake_up.py`` (drifting-tap case)
+     - Each gate is compared with the settled operating point of the same unit, so a tap that still drifts
+       cannot pass.
+     - ``scripts/wake_up.py`` and ``tests/test_wake_up.py`` (slow tap tail and hidden tail cases)
 
 Review of the first cut
 -----------------------
@@ -213,3 +214,22 @@ Review of the first cut
      - Minor
      - Follows from FC-2. The gain was measured once with the window moved 50 ns later.
      - The record of that run in ``doc/records/conversion-gain-window.md``
+
+Found later
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WU-1
+     - At ss_hot the fine loop integrates the ladders' settling, so the P gates end fast settle 7 mV from
+       the operating point that the 30 nA pair reaches microseconds later.
+     - Serious
+     - None yet, four attempts recorded.
+     - ``wake_up``, on the pending list

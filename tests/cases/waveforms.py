@@ -10,11 +10,11 @@ import numpy as np
 LO_HZ = 915e6
 
 
-def write_raw(path, columns, binary=True, title="synthetic case"):
+def write_raw(path, columns, binary=True, title="synthetic case", plotname="Transient Analysis"):
     """Write {name: array} as an ngspice raw file, time first."""
     names = list(columns)
-    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+    table = np.column_stack([np.atleast_1d(np.asarray(columns[name], dtype=float)) for name in names])
+    lines = [f"Title: {title}", "Date: none", f"Plotname: {plotname}", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
     for index, name in enumerate(names):
         kind = "time" if name == "time" else "voltage"
@@ -58,18 +58,28 @@ def step(time, at, edge, supply):
     return supply * 0.5 * (1 + np.tanh((time - at) / edge))
 
 
+WAKE_TAPS = {f"tap_n{k}": 0.80 + 0.012 * (k - 2.5) for k in range(1, 5)}
+WAKE_TAPS |= {f"tap_p{k}": 0.85 + 0.012 * (k - 2.5) for k in range(1, 5)}
+
+
+def wake_operating_point(path, offset_mv=0.0, fast_settle=0.0, supply=1.8):
+    """The settled operating point of a wake-up run: every gate on its tap's final value plus an offset."""
+    columns = {"en": supply, "fast_settle": fast_settle, "fine_settle": supply, "lo_en": supply}
+    for name, value in WAKE_TAPS.items():
+        columns["gate_" + name[4:]] = value + offset_mv * 1e-3
+    return write_raw(path, columns, plotname="Operating Point")
+
+
 def wake(path, tail_mv=0.0, tail_tau=400e-9, stop=400e-9, lo_start=105e-9, lo_running=True, ready_at=207e-9,
-         tap_tail_mv=0.0, kick_mv=0.0, kick_at=130e-9, supply=1.8):
+         tap_tail_mv=0.0, tap_tail_tau=400e-9, kick_mv=0.0, kick_at=130e-9, supply=1.8):
     """A wake-up run: gates settled near 60 ns, common modes near 80 ns, and optional slow tails and a release kick."""
     time = np.arange(0.0, stop, 10e-12)
     en_edge = 10e-9
     en = step(time, en_edge, 20e-12, supply)
     after = np.clip(time - en_edge, 0.0, None)
     columns = {"time": time, "en": en}
-    taps = {f"tap_n{k}": 0.80 + 0.012 * (k - 2.5) for k in range(1, 5)}
-    taps |= {f"tap_p{k}": 0.85 + 0.012 * (k - 2.5) for k in range(1, 5)}
-    for name, value in taps.items():
-        columns[name] = value + tap_tail_mv * 1e-3 * np.exp(-after / tail_tau)
+    for name, value in WAKE_TAPS.items():
+        columns[name] = value + tap_tail_mv * 1e-3 * np.exp(-after / tap_tail_tau)
         gate = "gate_" + name[4:]
         kicked = np.clip(time - kick_at, 0.0, None)
         kick = np.where(time >= kick_at, kick_mv * 1e-3 * np.exp(-kicked / 20e-9), 0.0)

@@ -27,8 +27,9 @@ schematic netlists.
 ## Results
 
 Every figure below comes from one run, `make test` in the CI run of 2026-12-21 on a clean clone of commit
-b48829e, at the corner that heads its column and with the ladders at their nominal code. The worst value of
-the corner is given. The Netlist column says whether the slice bank was simulated from its capacitance-only
+b48829e, at the corner that heads its column and with the ladders at their nominal code, except the wake-up
+row. That row comes from `signoff sim` runs of the wake-up bench of 2026-12-21 on the same design, with each
+slice bias compared with the unit's settled operating point. The worst value of the corner is given. The Netlist column says whether the slice bank was simulated from its capacitance-only
 extraction (extracted bank) or every block from its schematic. A dash means that the row runs only at other
 corners, or that its bench gives no value there.
 
@@ -38,7 +39,7 @@ corners, or that its bench gives no value there.
 | Active power (mW) | ≤ 25 at tt | 17.46 | – | – | – | extracted bank | met |
 | Slice gain spread, 30 mismatch samples (dB) | ≤ 1.5 | – | 1.30 | – | – | extracted bank | met |
 | Noise figure, match and slice bank, .noise estimate (dB) | ≤ 5 | 3.45 | 2.86 | 4.04 | 3.96 | extracted bank | met |
-| Wake-up (ns) | ≤ 250 | 190.6 | 178.0 | 222.0 | 209.5 | extracted bank | met |
+| Wake-up (ns) | ≤ 250 | 190.6 | 210.1 | no value | 209.5 | extracted bank | missed at ss_hot |
 | Power-down current (uA) | ≤ 20 | 1.17 | 1.06 | 1.08 | 8.57 | extracted bank | met |
 | Bias loop phase margin, lowest of the loops (deg) | ≥ 60 | 67.8 | 67.0 | 69.9 | 62.5 | extracted bank | met |
 | Slice bank loop phase margin (deg) | ≥ 45 | 88.3 | 88.4 | 87.5 | 89.1 | extracted bank | met |
@@ -66,15 +67,17 @@ The noise figure is the .noise estimate of the match and the slice bank into the
 the worst corner, the largest contributors to the output noise at 915 MHz are the 50 ohm source (44.6 % of the output noise), the slice transistors (26.7 %), the slice bank resistors (16.5 %), the board match (9.4 %), the ladders (1.3 %) and the mixer (0.9 %).
 
 Rows that are missed or not built yet are on the pending list (`signoff/pending`) with their reasons and the
-records of the attempts. In short, the P taps at the fast-settle release still lie 2.07 to 23.1 mV from the
-operating point that the slow common-mode pair reaches microseconds later under mismatch at ss_cold (they no
-longer step at the release, since the trim pair's gate is held from then on, but drift there after ready), and
-the code linearity of the ladders misses under mismatch. The gate error at the release is met in its 30 samples
-by only 0.3 uV, so other draws may miss it, and at ss_hot the wake-up's slice gates lie 4.4 mV from their final
-values over the 5 ns before the first LO pulse, against the 5 mV that the wake-up script allows there (read from
-the raw files of signoff sim runs of 2026-12-21 of the same design). The compression point, IIP3 and model
-agreement need the real-number model, and the sequencer's slack and routing need its flow run, none of which is
-built yet.
+records of the attempts. In short, the wake-up is missed at ss_hot. There the fine common-mode loop integrates
+the ladders' own settling as a bank imbalance, so at the fast-settle release the P gates lie about 7 mV below
+the operating point that the slow common-mode pair reaches only microseconds later. 250 ns after en they are
+7.3 to 7.6 mV from it, so the wake-up script gives no value. The same drift, under mismatch at ss_cold, keeps
+the P taps at the release 2.07 to 23.1 mV from their operating point, and the code linearity of the ladders
+misses under mismatch. The gate error at the release is met in its 30 samples by only 0.3 uV, so other draws
+may miss it. Over the 5 ns before the first LO pulse the worst slice gate lies 0.64, 3.39, 12.2 and 1.00 mV
+from its settled value at tt, ss_cold, ss_hot and ff_hot, against the 5 mV that the wake-up script allows
+there (read from the raw files of the wake-up runs above). The compression point, IIP3 and model agreement
+need the real-number model, and the sequencer's slack and routing need its flow run, none of which is built
+yet.
 
 The slice bank alone (`signoff/slice_bank.toml`) passes DRC in KLayout and Magic, LVS in netgen and its gain
 row (16.16 dB at the worst corner, ff_hot) on the extraction at the four corners, in the same CI run.
