@@ -40,7 +40,7 @@ corners, or that its bench gives no value there.
 | Slice gain spread, 30 mismatch samples (dB) | ≤ 1.5 | – | 1.30 | – | – | extracted bank | met |
 | Noise figure, match and slice bank, .noise estimate (dB) | ≤ 5 | 3.45 | 2.86 | 4.04 | 3.96 | extracted bank | met |
 | Wake-up (ns) | ≤ 250 | 190.6 | 210.1 | no value | 209.5 | extracted bank | missed at ss_hot |
-| Power-down current (uA) | ≤ 20 | 1.17 | 1.06 | 1.08 | 8.57 | extracted bank | met |
+| Power-down current, powered down since power-up (uA) | ≤ 20 | 1.17 | 1.06 | 1.08 | 8.57 | extracted bank | met |
 | Bias loop phase margin, lowest of the loops (deg) | ≥ 60 | 67.8 | 67.0 | 69.9 | 62.5 | extracted bank | met |
 | Slice bank loop phase margin (deg) | ≥ 45 | 88.3 | 88.4 | 87.5 | 89.1 | extracted bank | met |
 | Bias start-up (ns) | ≤ 100 | 6.4 | 10.1 | 9.8 | 4.9 | schematic, no bank | met |
@@ -62,6 +62,10 @@ corners, or that its bench gives no value there.
 | Smallest gap between LO phases (ps) | ≥ 0 | 35.6 | 61.8 | 70.6 | 26.9 | schematic, no bank | met |
 | Mixer switch overdrive at the -20 dBm peak (mV) | ≥ 200 | 509 | 277 | 278 | 737 | schematic, no bank | met |
 | Slice bank gain from rf_in into its mixer load (dB) | ≥ 14 | 17.07 | 17.27 | 16.72 | 16.16 | extracted bank | met |
+
+The power-down figures hold for a unit that has been in power-down since power-up. After a receive period the
+supply current takes many microseconds to fall to them, longest at ss_cold, so a duty-cycled receiver should
+not budget its sleep current from them for the first microseconds after en falls.
 
 The noise figure is the .noise estimate of the match and the slice bank into the mixer's load. At ss_hot,
 the worst corner, the largest contributors to the output noise at 915 MHz are the 50 ohm source (44.6 % of the output noise), the slice transistors (26.7 %), the slice bank resistors (16.5 %), the board match (9.4 %), the ladders (1.3 %) and the mixer (0.9 %).
@@ -120,7 +124,7 @@ runs one bench at one corner while you work, `make layout` draws the slice bank 
 |---|---|---|
 | rf_in | in | RF from the board's pi match, DC-blocked on chip |
 | clk_2lo | in | 1.83 GHz CMOS clock (twice the LO) |
-| en | in | High to receive, low for power-down (asynchronous) |
+| en | in | High (at the vdda level) to receive, low for power-down (asynchronous). Hold low until vdda and vddd are up |
 | code_n0..14, code_p0..14 | in | Static ladder codes, three 5-bit segments each (0..4 outer low, 5..9 middle, 10..14 outer high). 16 in every segment is the nominal, equal-offset code |
 | out_ip, out_in, out_qp, out_qn | out | Differential I and Q baseband, each pair into 2 kohm differential plus 0.5 pF a pin |
 | ready | out | High once the wake-up sequence is complete |
