@@ -27,9 +27,8 @@ schematic netlists.
 ## Results
 
 Every figure below comes from one run, `make test` in the CI run of 2026-12-21 on a clean clone of commit
-b48829e, at the corner that heads its column and with the ladders at their nominal code, except the wake-up
-row. That row comes from `signoff sim` runs of the wake-up bench of 2026-12-21 on the same design, with each
-slice bias compared with the unit's settled operating point. The worst value of the corner is given. The Netlist column says whether the slice bank was simulated from its capacitance-only
+d20211c, at the corner that heads its column and with the ladders at their nominal code. The worst value of
+the corner is given. The wake-up compares each slice bias with the unit's settled operating point. The Netlist column says whether the slice bank was simulated from its capacitance-only
 extraction (extracted bank) or every block from its schematic. A dash means that the row runs only at other
 corners, or that its bench gives no value there.
 
@@ -79,7 +78,7 @@ the P taps at the release 2.07 to 23.1 mV from their operating point, and the co
 misses under mismatch. The gate error at the release is met in its 30 samples by only 0.3 uV, so other draws
 may miss it. Over the 5 ns before the first LO pulse the worst slice gate lies 0.64, 3.39, 12.2 and 1.00 mV
 from its settled value at tt, ss_cold, ss_hot and ff_hot, against the 5 mV that the wake-up script allows
-there (read from the raw files of the wake-up runs above). The compression point, IIP3 and model agreement
+there (read from the raw files of the same CI run). The compression point, IIP3 and model agreement
 need the real-number model, and the sequencer's slack and routing need its flow run, none of which is built
 yet.
 
@@ -159,9 +158,12 @@ fail. Nothing in the product switches them on.
 ## Continuous integration
 
 `.ci/run` installs the system packages it needs, checks for the machine's tools and runs `make test`.
-The whole CI run of commit b48829e, with both planted faults, from a clean clone with an empty HOME, took 1593 s
-(about 27 minutes) on the 8-core machine on 2026-12-21, under the 30 minutes that it should stay under; the
-signoff run of the unit's rows took 1511 s of that. The margin is small: the CI runs of 2026-12-20 on commits
-834b8cf and cf69d4a, with nearly the same work, took 2030 s and 1715 s. In the run of b48829e the four wake-up
-runs took 17 to 19 minutes of a core each and the four conversion-gain runs 10 to 11 minutes each (read from
-the times of their run files), and with four sets of 30 mismatch samples they make up most of the time. No sample count was cut.
+The whole CI run of commit d20211c, with both planted faults, from a clean clone with an empty HOME, took 3894 s
+(about 65 minutes) on the 8-core machine on 2026-12-21, over the 30 minutes that it should stay under. The
+signoff run of the unit's rows took 3709 s of that. The same work took 1593 s in the CI run of commit b48829e
+earlier that day. In the run of d20211c the four conversion-gain runs, whose bench did not change, took 19 to
+25 minutes each against 10 to 11 minutes in the run of b48829e, and the four wake-up runs 31 to 39 minutes
+against 17 to 19 (read from the times of their run files), so most of the difference is the machine's speed
+during that run. The wake-up runs now add an operating point of 12 to 14 s and run on one thread, which a
+separate run of their first 40 ns at tt, with the machine otherwise idle, measured 14 % slower than ngspice's
+default threads. No sample count was cut.
