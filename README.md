@@ -67,7 +67,7 @@ supply current takes many microseconds to fall to them, longest at ss_cold, so a
 not budget its sleep current from them for the first microseconds after en falls.
 
 The noise figure is the .noise estimate of the match and the slice bank into the mixer's load. At ss_hot,
-the worst corner, the largest contributors to the output noise at 915 MHz are the 50 ohm source (44.6 % of the output noise), the slice transistors (26.7 %), the slice bank resistors (16.5 %), the board match (9.4 %), the ladders (1.3 %) and the mixer (0.9 %).
+the worst corner, the largest contributors to the output noise at 915 MHz in the same CI run are the 50 ohm source (44.6 % of the output noise), the slice transistors (26.7 %), the slice bank resistors (16.5 %), the board match (9.4 %), the ladders (1.3 %) and the mixer (0.9 %).
 
 Rows that are missed or not built yet are on the pending list (`signoff/pending`) with their reasons and the
 records of the attempts. In short, the wake-up is missed at ss_hot. There the fine common-mode loop integrates
