@@ -231,5 +231,5 @@ Found later
      - At ss_hot the fine loop integrates the ladders' settling, so the P gates end fast settle 7 mV from
        the operating point that the 30 nA pair reaches microseconds later.
      - Serious
-     - None yet, four attempts recorded.
+     - None yet, six attempts recorded.
      - ``wake_up``, on the pending list
