@@ -79,7 +79,7 @@ point at 250 ns after en, then over the 5 ns before the first LO pulse (185 to 1
    pull-down mirror of 40 or 60 times instead of 20: ss_hot 6.5 and 11.1 mV, or 8.4 and 13.3 mV, and with 60
    times the mid rang between 28 and 37 mV above vbp_ref from 70 to 85 ns.
 6. An early lower clamp on the ladder amplifiers' pass gate. The clamp's reference comes up only 30 to 40 ns
-   after en at ss_hot and ss_cold (20 to 25 ns at tt, 15 to 20 ns at ff_hot), because its 3 uA charges some
+   after en at ss_hot and ss_cold (25 to 30 ns at tt, about 20 ns at ff_hot), because its 3 uA charges some
    0.15 pF of diode gates and starts only once the amplifier's pMOS reference is up. Until then the falling P
    mid drags the pass gate below ground (-0.38 V 20 ns after en at ss_hot), and the amplifier must then slew
    it up by some 0.7 V through the Miller capacitor, which feeds up to 70 uA back into the P mid (current
